@@ -1,0 +1,16 @@
+* full-scale input step, vcm - 0.4 V to vcm + 0.4 V, largest swing at every section and inner node
+.include $ROOT/benches/netlists.inc
+.param ten=20u code=16
+.include $ROOT/benches/drive.inc
+vin inx 0 pwl(0 {vdd/2-0.4} 5.994m {vdd/2-0.4} 5.99401m {vdd/2+0.4})
+.option klu method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vcm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.xlq2.v1) v(xdut.xhq.v1) v(xdut.xlq1.v1)
+tran 2.5u 14m
+wrdata fullstep.dat v(out) v(vcm) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.xlq2.v1) v(xdut.xhq.v1) v(xdut.xlq1.v1)
+.endc
+.end

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+"""Figures from the filter output read at the end of every ph2.
+
+Runs as a signoff post script: `python3 benches/sampled.py step|fullstep|sine|trimdac`
+reads the bench's wrdata file in $SIGNOFF_DIR and prints its figures.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+CLOCK_DELAY = 18.75e-6     # first rising edge of the bench clock
+PERIOD = 25e-6
+SAMPLE_LEAD = 0.25e-6      # read this long before the rising edge that ends ph2
+
+STEP_TIME = 5.994e-3
+STEP_SIZE = 0.1
+STEP_WINDOW = (6e-3, 14e-3)
+SETTLED_FROM = 13e-3
+FULL_STEP_SIZE = 0.8
+
+SINE_FREQUENCY = 160.0
+SINE_AMPLITUDE = 0.4
+SINE_WINDOW = (5.5e-3, 18e-3)
+
+# trimdac bench: code and the end of its window, in order
+TRIM_SCHEDULE = [(0, 3.5e-3), (1, 6.0e-3), (2, 8.5e-3), (3, 11.0e-3), (4, 13.5e-3),
+                 (7, 16.5e-3), (8, 19.0e-3), (15, 22.4e-3), (16, 24.9e-3),
+                 (23, 28.3e-3), (24, 30.8e-3), (31, 34.2e-3)]
+TRIM_AVERAGE = 4
+CARRIES = [(7, 8), (15, 16), (23, 24)]
+LOW_BITS = [(0, 1), (1, 2), (2, 3), (3, 4)]
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsable line") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column {name}; have {', '.join(data)}")
+    return data[name]
+
+
+def sample_times(start, stop):
+    first = math.ceil((start + SAMPLE_LEAD - CLOCK_DELAY) / PERIOD)
+    last = math.floor((stop + SAMPLE_LEAD - CLOCK_DELAY) / PERIOD)
+    return CLOCK_DELAY + PERIOD * np.arange(first, last + 1) - SAMPLE_LEAD
+
+
+def samples(data, name, times):
+    time = column(data, "time")
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise MeasureError(f"{name}: samples from {times[0]:g} to {times[-1]:g} s lie outside "
+                           f"the run ({time[0]:g} to {time[-1]:g} s)")
+    return np.interp(times, time, column(data, name))
+
+
+# FIGURES
+
+def step_figures(data, outputs, size=STEP_SIZE):
+    times = sample_times(STEP_TIME - 2 * PERIOD, STEP_WINDOW[1])
+    out = samples(data, "v(out)", times) - samples(data, "v(vcm)", times)
+    before = times < STEP_TIME
+    if not before.any():
+        raise MeasureError("no sample before the step")
+    baseline = out[before][-1]
+    settled = out[times >= SETTLED_FROM].mean() - baseline
+    if settled <= 0:
+        raise MeasureError(f"output moved {settled * 1e3:.3f} mV for a positive step")
+    figures = {"gain_db": 20 * math.log10(settled / size),
+               "baseline_mv": 1e3 * baseline}
+    reset_release = 0.5e-3
+    span = sample_times(reset_release, STEP_WINDOW[1])
+    vcm = samples(data, "v(vcm)", span)
+    for label, name in outputs.items():
+        figures[f"swing_{label}_mv"] = 1e3 * float(np.max(np.abs(samples(data, name, span) - vcm)))
+    return figures
+
+
+def sine_amplitude(times, values, frequency):
+    """Least-squares amplitude of one frequency, with an offset."""
+    basis = np.column_stack([np.sin(2 * math.pi * frequency * times),
+                             np.cos(2 * math.pi * frequency * times),
+                             np.ones_like(times)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return math.hypot(coefficients[0], coefficients[1])
+
+
+def sine_figures(data, outputs):
+    times = sample_times(*SINE_WINDOW)
+    vcm = samples(data, "v(vcm)", times)
+    out = samples(data, "v(out)", times) - vcm
+    amplitude = sine_amplitude(times, out, SINE_FREQUENCY)
+    if amplitude <= 0:
+        raise MeasureError("no output at 160 Hz")
+    figures = {"gain160_db": 20 * math.log10(amplitude / SINE_AMPLITUDE),
+               "out_peak_mv": 1e3 * float(np.max(np.abs(out)))}
+    for label, name in outputs.items():
+        figures[f"swing_{label}_mv"] = 1e3 * float(np.max(np.abs(samples(data, name, times) - vcm)))
+    return figures
+
+
+def trim_levels(data):
+    levels = {}
+    for code, end in TRIM_SCHEDULE:
+        times = sample_times(end - TRIM_AVERAGE * PERIOD, end)[-TRIM_AVERAGE:]
+        out = samples(data, "v(out)", times) - samples(data, "v(vcm)", times)
+        levels[code] = float(out.mean())
+    return levels
+
+
+def trim_figures(levels):
+    """Reach and largest step of the DAC from the settled output at each code (volts)."""
+    for code in [0, 31] + [c for pair in CARRIES + LOW_BITS for c in pair]:
+        if code not in levels:
+            raise MeasureError(f"no level for code {code}")
+    mean_step = (levels[31] - levels[0]) / 31
+    if mean_step <= 0:
+        raise MeasureError(f"output falls with the code (mean step {mean_step * 1e3:.3f} mV)")
+    middle = 0.5 * (levels[15] + levels[16])
+    reach = min(middle - levels[0], levels[31] - middle) + 0.5 * mean_step
+    steps = {"mean": mean_step}
+    for low, high in CARRIES + LOW_BITS:
+        steps[f"{low}_{high}"] = abs(levels[high] - levels[low])
+    figures = {"reach_mv": 1e3 * reach, "step_max_mv": 1e3 * max(steps.values())}
+    for name, value in steps.items():
+        figures[f"step_{name}_mv"] = 1e3 * value
+    return figures
+
+
+# COMMAND LINE
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("step", "fullstep", "sine", "trimdac"):
+        print("usage: sampled.py step|fullstep|sine|trimdac", file=sys.stderr)
+        return 2
+    kind = argv[1]
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    sections = {"lq2": "v(xdut.s1)", "hq": "v(xdut.s2)", "lq1": "v(xdut.s3)", "bl": "v(out)"}
+    try:
+        data = read_wrdata(folder / f"{kind}.dat")
+        inner = {"lq2_v1": "v(xdut.xlq2.v1)", "hq_v1": "v(xdut.xhq.v1)",
+                 "lq1_v1": "v(xdut.xlq1.v1)"}
+        if kind == "step":
+            figures = step_figures(data, {**sections, **inner})
+        elif kind == "fullstep":
+            figures = step_figures(data, {**sections, **inner}, FULL_STEP_SIZE)
+        elif kind == "sine":
+            figures = sine_figures(data, sections)
+        else:
+            figures = trim_figures(trim_levels(data))
+    except MeasureError as error:
+        print(f"sampled.py {kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

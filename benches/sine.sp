@@ -1,0 +1,17 @@
+* full-scale 160 Hz sine through the whole filter
+.include $ROOT/benches/netlists.inc
+.param ten=20u code=16
+.include $ROOT/benches/drive.inc
+vin inx 0 sin({vdd/2} 0.4 160)
+
+.option klu method=gear
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vcm) v(xdut.s1) v(xdut.s2) v(xdut.s3)
+tran 2.5u 18m
+wrdata sine.dat v(out) v(vcm) v(xdut.s1) v(xdut.s2) v(xdut.s3)
+.endc
+.end

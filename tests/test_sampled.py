@@ -1,0 +1,153 @@
+import math
+import pathlib
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import sampled  # noqa: E402
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def held_output(times, function):
+    """A staircase that changes in ph2 and holds in ph1, as the filter output does."""
+    return np.array([function(t) for t in times])
+
+
+# SAMPLE INSTANTS
+
+def test_samples_fall_just_before_rising_edges():
+    times = sampled.sample_times(0.0, 0.2e-3)
+    edges = times + sampled.SAMPLE_LEAD
+    assert np.allclose((edges - sampled.CLOCK_DELAY) / sampled.PERIOD,
+                       np.round((edges - sampled.CLOCK_DELAY) / sampled.PERIOD))
+    assert np.all(np.diff(times) == pytest.approx(sampled.PERIOD))
+
+
+# SINE
+
+@pytest.mark.parametrize("amplitude", [0.4, 0.2, 0.283])
+def test_sine_amplitude_known_answer(amplitude):
+    times = sampled.sample_times(*sampled.SINE_WINDOW)
+    values = 0.013 + amplitude * np.sin(2 * math.pi * 160 * times + 0.7)
+    assert sampled.sine_amplitude(times, values, 160.0) == pytest.approx(amplitude, rel=1e-6)
+
+
+def test_sine_gain_catches_a_factor_of_two(tmp_path):
+    time = np.linspace(0, 18.1e-3, 40000)
+    vcm = np.full_like(time, 0.9)
+    out = vcm + 0.4 / math.sqrt(2) * np.sin(2 * math.pi * 160 * time)
+    write_table(tmp_path / "sine.dat", {"time": time, "v(out)": out, "v(vcm)": vcm})
+    figures = sampled.sine_figures(sampled.read_wrdata(tmp_path / "sine.dat"), {})
+    assert figures["gain160_db"] == pytest.approx(-3.0103, abs=0.01)
+
+
+# STEP
+
+def test_step_gain_and_baseline(tmp_path):
+    time = np.linspace(0, 14.1e-3, 60000)
+    vcm = np.full_like(time, 0.9)
+    settled = 0.097
+    out = vcm + 0.002 + np.where(time > 6e-3, settled * (1 - np.exp(-(time - 6e-3) / 0.5e-3)), 0)
+    write_table(tmp_path / "step.dat", {"time": time, "v(out)": out, "v(vcm)": vcm})
+    figures = sampled.step_figures(sampled.read_wrdata(tmp_path / "step.dat"), {"bl": "v(out)"})
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.97), abs=0.002)
+    assert figures["baseline_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["swing_bl_mv"] == pytest.approx(99.0, abs=0.1)
+
+
+def test_step_the_wrong_way_fails(tmp_path):
+    time = np.linspace(0, 14.1e-3, 20000)
+    vcm = np.full_like(time, 0.9)
+    out = vcm - np.where(time > 6e-3, 0.1, 0)
+    write_table(tmp_path / "step.dat", {"time": time, "v(out)": out, "v(vcm)": vcm})
+    with pytest.raises(sampled.MeasureError):
+        sampled.step_figures(sampled.read_wrdata(tmp_path / "step.dat"), {})
+
+
+# TRIM DAC
+
+def ideal_levels(step, offset=0.0):
+    return {code: offset + (code - 15.5) * step for code in range(32)}
+
+
+def test_trim_figures_known_answer():
+    figures = sampled.trim_figures(ideal_levels(1.16e-3, 0.004))
+    assert figures["step_max_mv"] == pytest.approx(1.16, rel=1e-9)
+    assert figures["reach_mv"] == pytest.approx(16 * 1.16, rel=1e-9)
+
+
+def test_swapped_low_bits_show_in_the_step():
+    levels = ideal_levels(1.16e-3)
+    swapped = {}
+    for code in range(32):
+        bit0, bit1 = code & 1, (code >> 1) & 1
+        wired = (code & ~3) | (bit0 << 1) | bit1
+        swapped[code] = levels[wired]
+    figures = sampled.trim_figures(swapped)
+    assert figures["step_max_mv"] == pytest.approx(2 * 1.16, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(15, 16), (16, 15)])
+def test_largest_carry_wins_in_either_order(first, second):
+    levels = ideal_levels(1.0e-3)
+    levels[first] += 0.3e-3 if first == 16 else -0.3e-3
+    figures = sampled.trim_figures(levels)
+    assert figures["step_max_mv"] == pytest.approx(1.3, abs=0.31)
+    assert figures["step_max_mv"] > 1.25
+
+
+def test_falling_dac_fails():
+    levels = ideal_levels(-1.0e-3)
+    with pytest.raises(sampled.MeasureError):
+        sampled.trim_figures(levels)
+
+
+def test_missing_code_fails():
+    levels = ideal_levels(1.0e-3)
+    del levels[24]
+    with pytest.raises(sampled.MeasureError):
+        sampled.trim_figures(levels)
+
+
+def test_deck_schedule_matches():
+    deck = (ROOT / "benches" / "trimdac.sp").read_text()
+    changes = set()
+    for match in re.finditer(r"([0-9.]+)m \{vdd\*[01]\} ([0-9.]+)m", deck):
+        changes.add(round(float(match.group(1)), 4))
+    expected = {round(end * 1e3, 4) for _, end in sampled.TRIM_SCHEDULE[:-1]}
+    assert changes == expected
+    run = re.search(r"tran \S+ ([0-9.]+)m", deck)
+    assert float(run.group(1)) == pytest.approx(sampled.TRIM_SCHEDULE[-1][1] * 1e3)
+
+
+# GARBLED INPUT
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(sampled.MeasureError):
+        sampled.read_wrdata(tmp_path / "none.dat")
+
+
+@pytest.mark.parametrize("bad", ["1.0 nan 0.9", "1.0 failed 0.9", "1.0 0.9"])
+def test_garbled_line_fails(tmp_path, bad):
+    text = "time v(out) v(vcm)\n0 0.9 0.9\n" + bad + "\n2 0.9 0.9\n"
+    (tmp_path / "x.dat").write_text(text)
+    with pytest.raises(sampled.MeasureError):
+        sampled.read_wrdata(tmp_path / "x.dat")
+
+
+def test_samples_outside_the_run_fail(tmp_path):
+    time = np.linspace(0, 1e-3, 100)
+    write_table(tmp_path / "sine.dat", {"time": time, "v(out)": time, "v(vcm)": time})
+    with pytest.raises(sampled.MeasureError):
+        sampled.sine_figures(sampled.read_wrdata(tmp_path / "sine.dat"), {})

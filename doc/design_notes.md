@@ -1,0 +1,61 @@
+# Design notes
+
+Failures met while building the first transistor-level cut, each with its cause and fix.
+Figures name the bench and corner that gave them; all are schematic simulations with
+estimated wire loads.
+
+## Filter capacitors
+
+- The first rounding search allowed one-unit capacitors and ended at 1,122 units, with
+  LQ1 alone at 572, because its tolerances (0.2% on f0 and zero, 0.4% on Q) forced large
+  integrating capacitors. We set the least capacitor to two units and the tolerances to
+  0.4%, 0.8% and 0.4%. The rounded cascade then gives -2.946 dB at 160 Hz, 61.6 dB of
+  least stopband attenuation and 0.37% group-delay deviation with 804 signal units
+  (`filter/design.txt`).
+- The bilinear section is realised as a damped inverting integrator, H(z) = -CN z / ((CI +
+  CF) z - CI), whose pole is the prewarped bilinear pole. Its zero sits at z = 0 rather
+  than at z = -1, because a single integrator whose charge all moves in ph2 has no
+  inverting delayed branch. The stopband figure above includes that choice.
+
+## Phase margin
+
+- With the section netlists as first generated, the `pm` bench at tt gave 23 to 48 deg
+  for the first OTA of every biquad and 54 deg for the bilinear OTA. The first
+  integrator drives only its own CA and wiring, so its loop crossed at 2 to 3.7 MHz, near
+  the folding-node and mirror poles. Shrinking the NMOS mirror (W 2, L 8) moved the
+  crossing to 5.9 MHz and made it worse (down to -11 deg), so the mirror was kept.
+- Fix: a load of 64 units at every inner node and 40 units at the bilinear output. The
+  `pm` bench then gives at least 63.2 deg at ff_hot, 65.4 deg at tt and 67.4 deg at
+  ss_cold. It costs 232 units, so the array is 1,036 units, above the 500 to 900 planned.
+- One ngspice deck holding all eighteen opened loops failed its operating point (gmin
+  stepping). Each opened loop now runs in its own deck.
+
+## OTA and bias
+
+- With folding sources of W 20 um and L 20 um, the OTA gain at the high output end fell
+  to 49 to 61 dB at 85 C and 1.62 V. W 28 um and L 14 um restored at least 77 dB at every
+  corner and raised the input offset from 0.61 to 0.67 mV (1 sigma, 300 draws at tt).
+- The bias currents follow the beta multiplier's reference, which rises with temperature:
+  the tail is 0.92, 1.19 and 1.58 uA at ss_cold, tt and ff_hot. In weak inversion the
+  input gm follows I/(n UT), so bandwidth and the trim step move less than the current.
+
+## Trim DAC
+
+- The 10:1 output mirror compressed (2.8% step error) because its output device had only
+  30 to 70 mV across it under a regular-Vt cascode. A wide lvt cascode (W 8 um) on the
+  OTA's nc line and mirror devices of W 2 um, L 8 um give it 0.15 to 0.3 V.
+- Regular pfet steering switches with their gate at vss act as cascodes near 1.1 V of
+  threshold and left the units 0.46 V at ss_cold. pfet_01v8_lvt switches restore the
+  headroom; the off switch has its gate driven past its source, so it does not leak.
+- The gate line first settled in 47 us. Eight reference stacks at half W and half L, and
+  units of 96 um2, bring it to about 40 us from an ideal 0.5 uA step.
+- Units of 96 um2 match to about 0.32 to 0.45% (1 sigma, from 20 draws at tt), not the
+  0.2% planned. Reaching 0.2% needs about 270 um2 a unit.
+
+## Tools
+
+- A comment after `*` on a device line is not a comment to ngspice. Inline comments use `$`.
+- `delete all` in an ngspice control loop also drops the save list, so the trim procedure
+  repeats its `save` with every breakpoint.
+- A command bench's `$SIGNOFF_NETLIST` holds only the cells named in its `cell` key, so
+  the `pm` and `trim` benches name every leaf cell they use.
