@@ -20,17 +20,17 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - With 0.8 uA full scale the trim step is about 6 mV, five times the 1.2 mV limit.
      - serious
      - Iu near 5 nA, step 2 Iu G / gm in the 1.125 to 1.2 mV window at 27 C.
-     - ``trimdac`` bench (rows trim_reach, trim_step); ``pm`` bench runs the bilinear OTA at codes 0 and 31.
+     - ``trimdac`` bench (rows trim_reach, trim_step, run by make trimdac-bench outside CI); ``pm`` bench runs the bilinear OTA at codes 0 and 31.
    * - 2
      - The 15 to 16 carry exchanges 15 units for 16, so weak-inversion units lose the step to mismatch.
      - serious
      - Units in strong inversion at ten times Iu, summing nodes mirrored down 10:1 and cascoded.
-     - ``trimdac`` bench on three mismatch samples at every corner.
+     - ``trimdac`` bench on three mismatch samples at every corner (make trimdac-bench, outside CI).
    * - 3
      - Four OTA offsets reach the output with a gain near 2, 14 mV at 3 sigma before charge injection.
      - serious
      - OTA input offset at most 0.75 mV (1 sigma).
-     - ``trim`` bench on three samples at every corner (trimmed_offset). The OTA's own offset from the model's block simulation is not yet run.
+     - ``trim`` bench (trimmed_offset, make trim-bench, outside CI); four of its nine runs were made for this cut. The OTA's own offset from the model's block simulation is not yet run.
    * - 4
      - The high-Q section first overshoots 13% and reaches 1.6 times full scale.
      - serious
@@ -70,12 +70,12 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - The trim bench took 23 CPU minutes a run with generous settling times.
      - serious
      - Settling from the filter's own figures, 44 ms a run.
-     - CPU time of each bench recorded in the README.
+     - CPU time of each bench recorded in the README. Measured here the whole circuit costs about 60 CPU seconds a simulated millisecond, four times the plan's figure, so the trim runs stay out of CI.
    * - 12
      - Charge injected at vcm and at the virtual ground moves with the supply, so the trim cannot hold it.
      - serious
      - Least-width switches at vcm and virtual ground, opened first on the early phases.
-     - ``trim`` bench over supply; ``offset`` design bench (make offset-bench).
+     - ``trim`` bench over supply (outside CI); ``offset`` design bench (make offset-bench).
    * - 13
      - The DAC's 27 pF gate line slews for 0.6 ms from one unit current.
      - serious
@@ -110,7 +110,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - OTA supply rejection was not budgeted.
      - minor
      - At least 66 dB, 0.5 mV in the offset budget.
-     - ``trim`` bench over supply.
+     - ``trim`` bench over supply (outside CI).
    * - R2-1
      - Codes 0, 7, 8, 15, 16, 23, 24 and 31 never separate the three low bits, so exchanged trim[0] and trim[1] would pass.
      - serious

@@ -52,6 +52,33 @@ estimated wire loads.
 - Units of 96 um2 match to about 0.32 to 0.45% (1 sigma, from 20 draws at tt), not the
   0.2% planned. Reaching 0.2% needs about 270 um2 a unit.
 
+## Sequencer in the whole circuit
+
+- The first whole-circuit step and sine runs at tt gave -134 dB and -182 dB: every
+  section sat at vcm. The kit flip-flops (sky130_fd_sc_hd__dfrtp_1) captured on falling
+  clock edges, or dropped a held 1, so the integrator reset never released or came back
+  after release. ngspice crossed each clock edge in steps of about 1.3 ns, and the
+  implicit solve let the master and slave latches settle in the wrong state. With the
+  default trapezoidal rule the receiver output also rang. Tighter tolerance fixed it
+  (reltol 1e-5 gave the right sequence at tt and ff_hot) but cost five to seven times
+  the CPU; reltol 1e-4, chgtol 1e-16 and trtol 1 did not fix it.
+- Fix: every whole-circuit bench uses Gear integration and a zero-volt source in series
+  with the bench clock whose corners, repeated every period, place a timepoint every 1 ns
+  along each 10 ns clock edge (`benches/clock_edges.py`). The reset then releases 148.8
+  us after en at tt, ss_cold and ff_hot (`wake` bench), and stays released. A window of
+  corners over the first twelve cycles alone was not enough: the reset came back at
+  about 350 us.
+
+## Simulation cost
+
+- The whole circuit costs about 60 CPU seconds a simulated millisecond at tt with KLU and
+  a 2.5 us print step, and about 90 with the clock-edge timepoints, against the 15 the
+  plan assumed. KLU and the longer print step gained 40% over the defaults (0.4 ms of
+  the `power` bench: 33 s against 20 s, the same power to 0.01%).
+- At that cost the nine runs of the `trim` bench (48 ms of whole-circuit transient each)
+  and of the `trimdac` bench (34 ms of the bilinear section each) do not fit CI's budget
+  of about 180 CPU minutes. They are run through the Makefile and their rows are pending.
+
 ## Tools
 
 - A comment after `*` on a device line is not a comment to ngspice. Inline comments use `$`.
