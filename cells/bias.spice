@@ -45,7 +45,7 @@ xmncs yc nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1
 * TRIM REFERENCE
 * One unit plus a longer device at about two thirds of a unit, near 0.5 uA.
 xmdref1 dref nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one reference unit, so Iu tracks the OTA tails
-xmdref2 dref nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=6.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L sets the trim step near 1.16 mV
+xmdref2 dref nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=5.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L sets the trim step near 1.16 mV
 
 * POWER-DOWN CLAMPS
 xmclnt nt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, short L, only needs to pull the line to vss

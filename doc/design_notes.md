@@ -49,6 +49,19 @@ estimated wire loads.
   headroom; the off switch has its gate driven past its source, so it does not leak.
 - The gate line first settled in 47 us. Eight reference stacks at half W and half L, and
   units of 96 um2, bring it to about 40 us from an ideal 0.5 uA step.
+- The step between codes is set by the DAC reference (`xmdref2` in the bias, beside one
+  reference unit) against the bilinear OTA's gm. The `trimdac` bench on the bilinear
+  section, with the output read at the end of ph2:
+
+  | attempt | xmdref2 L (um) | run | mean step (mV) | largest step (mV) | reach (mV) |
+  |---|---|---|---|---|---|
+  | 1 | 4 | tt, 3 samples | 1.238 to 1.262 | 1.276 to 1.296 | 19.78 to 20.15 |
+  | 2 | 5.5 | tt, nominal | 1.186 | 1.196 | 18.96 |
+  | 3 | 6.5 | 3 corners, 3 samples | 1.086 to 1.127 | 1.122 to 1.139 | 17.36 to 18.03 |
+
+  The mean step tracks within 1.5% across the corners at 27 C, so the window of 1.125 to
+  1.2 mV is wide enough, but only just: the largest carry lies up to 3% above the mean.
+  L 5.9 um is the interpolated centre (about 1.155 mV).
 - Units of 96 um2 match to about 0.32 to 0.45% (1 sigma, from 20 draws at tt), not the
   0.2% planned. Reaching 0.2% needs about 270 um2 a unit.
 
