@@ -40,7 +40,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - A minimum-length lvt switch is too resistive at ss_cold.
      - serious
      - lvt L of 0.5 um in the transmission gate, sized for on-resistance on the signal side.
-     - ``tgate`` design bench at ss_cold (make tgate-bench).
+     - ``tgate`` design bench (make tgate-bench): 75 kohm at most over vcm +- 0.4 V at ss_cold. The pfet is at L 0.18 um, because at 0.5 um it reached 549 kohm near vcm + 0.2 V.
    * - 6
      - A failed measurement in an ngspice loop keeps its old value and misleads the trim search.
      - serious
@@ -75,7 +75,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - Charge injected at vcm and at the virtual ground moves with the supply, so the trim cannot hold it.
      - serious
      - Least-width switches at vcm and virtual ground, opened first on the early phases.
-     - ``trim`` bench over supply (outside CI); ``offset`` design bench (make offset-bench).
+     - ``trim`` bench over supply (outside CI, 1.0 to 1.8 mV at 1.98 V after trim at 1.8 V). The ``offset`` design bench (make offset-bench) is written and not yet run.
    * - 13
      - The DAC's 27 pF gate line slews for 0.6 ms from one unit current.
      - serious
@@ -120,4 +120,4 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - Inner nodes scaled for a sine can leave the OTA range on a full-scale step.
      - serious
      - Inner nodes scaled by their L1 norm from the filter input (1.0), so any input within vcm +- 0.4 V stays within +- 0.4 V.
-     - ``filter/design.py`` report (L1 norms); ``step`` bench prints inner-node swings. The full-scale step at 1.62 V is a design bench (make fullstep-bench).
+     - ``filter/design.py`` report (L1 norms); ``step`` bench prints inner-node swings; the full-scale step at ss_cold (make fullstep-bench) settles to -0.009 dB with at most 400 mV at an inner node and 415 mV at a section output.

@@ -77,7 +77,7 @@ def _switch(name, a, b, phase, size, note):
     return f"xs{name} {a} {b} {phase} {phase}b vdd vss tgate{small} $ {note}\n"
 
 
-def _integrator(index, vg, out, inp_note):
+def _integrator(index, vg, out):
     return (f"xota{index} vcm {vg} {out} fa{index} fb{index} nt pb pc nc vdd vss ota\n"
             f"xr{index} {vg} {out} rst rstb vdd vss tgate wn=0.42 wp=0.42 $ reset, least charge\n"
             f"cw{vg} {vg} vss {AMP_NODE_FF:g}f $ wiring, estimate\n"
@@ -122,7 +122,7 @@ def netlist(name, caps):
 
     body = f".subckt sec_{name} in out vcm {phases} rst rstb {bias} vdd vss\n"
     body += "\n* FIRST INTEGRATOR\n"
-    body += _integrator(1, "vg1", "v1", "")
+    body += _integrator(1, "vg1", "v1")
     body += _cap("ca", "vg1", "v1", caps["ca"], "integrating, sets the inner-node scale")
     body += _cap("cc", "v1", "vss", COMP_INNER_UNITS, "load for phase margin")
     body += _right_plate(1, "r1", "vg1")
@@ -131,7 +131,7 @@ def netlist(name, caps):
     body += _cap("c3", "r1", "l3", caps["c3"], "loop, equals c1 for unity DC gain")
     body += _left_plate("c3", "l3", "out", "ph2")
     body += "\n* SECOND INTEGRATOR\n"
-    body += _integrator(2, "vg2", "out", "")
+    body += _integrator(2, "vg2", "out")
     body += _cap("cb", "vg2", "out", caps["cb"], "integrating")
     body += _cap("cu", "vg2", "in", caps["cu"], "unswitched feed-in, sets the zeros")
     body += _right_plate(2, "r2", "vg2")

@@ -57,7 +57,42 @@ damped integrator whose OTA drives the pin, and the trim DAC moves its folding c
 Schematic figures, from `signoff sim` runs of the benches named, on the netlists of this
 commit. Each row's full figures are in `doc/design_notes.md`.
 
-RESULTS_TABLE
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| pm_lowq2_1 | at least 60 deg | 67.1, 69.7, 64.1 | tt, ss_cold, ff_hot | `pm` |
+| pm_lowq2_2 | at least 60 deg | 87.4, 89.6, 85.2 | tt, ss_cold, ff_hot | `pm` |
+| pm_highq_1 | at least 60 deg | 67.3, 70.0, 64.2 | tt, ss_cold, ff_hot | `pm` |
+| pm_highq_2 | at least 60 deg | 86.9, 88.3, 85.0 | tt, ss_cold, ff_hot | `pm` |
+| pm_lowq1_1 | at least 60 deg | 67.2, 69.8, 64.2 | tt, ss_cold, ff_hot | `pm` |
+| pm_lowq1_2 | at least 60 deg | 65.4, 67.4, 63.2 | tt, ss_cold, ff_hot | `pm` |
+| pm_bilinear (codes 16, 0, 31) | at least 60 deg | 67.4, 68.6, 66.0 | tt, ss_cold, ff_hot | `pm` |
+| bias_startup | at most 100 us | 12.5, 19.1, 7.7 | tt, ss_cold, ff_hot | `startup` |
+| wake_up | at most 100 us | 12.1, 17.3, 8.1 (reset released 148.8 us after en) | tt, ss_cold, ff_hot | `wake` |
+| power_down_current | at most 200 nA | 4.7, 3.8, 10.2 | tt, ss_cold, ff_hot | `pdown` |
+| power_enabled | at most 45 uW | 37.4 | tt | `power` |
+| step_gain | -0.2 to 0.2 dB | 0.009, 0.010, 0.013 (largest section swing 101.8 mV, HQ) | tt, ss_cold, ff_hot | `step` |
+| transistor_gain_160hz | -3.6 to -2.4 dB | -2.956 | tt | `sine` |
+| trim_reach | at least 18 mV | 17.83 to 18.48, 2 of 9 under (pending) | 3 corners at 27 C, 3 samples | `trimdac`, outside CI |
+| trim_step | at most 1.2 mV | 1.151 to 1.168 (pending, not in CI) | 3 corners at 27 C, 3 samples | `trimdac`, outside CI |
+| trimmed_offset | at most 4 mV | 1.18, 1.77, 1.69 (pending, not in CI) | tt, ss_cold, ff_hot, first sample | `trim`, outside CI |
+| trimmed_offset_over_temperature (stretch) | at most 2 mV | 0.16, 0.38, 1.41 | tt, ss_cold, ff_hot, first sample | `trim`, outside CI |
+| sequencer_reset | 0 outputs | 0 | RTL and gate netlist | `seqreset` |
+| gain_160hz, stopband_attenuation, group_delay_flatness, output_noise, model_agreement | | not built (pending) | | the model |
+| sequencer_bench, sequencer_route, sequencer_slack_slow, sequencer_slack_fast | | not built (pending) | | |
+
+The rows in CI come from `.ci/run` on a clean clone of this project's netlists, run on
+2026-12-24 (SIGNOFF OPEN, 14 of 25 spec items passed, the rest pending). The full-scale
+step design bench at ss_cold (`make fullstep-bench`) settles with -0.009 dB for a 0.8 V
+step, with at most 415 mV at a section output and 400 mV at an inner node. The `trimdac`
+and `trim` rows come from `make trimdac-bench` and `make trim-bench` in this session; of
+the nine trim runs only the first sample of each corner was run, because each takes
+about 95 CPU minutes, and those three ran with the DAC reference of the previous step
+setting (xmdref2 L 6.5 um, a trim step about 4% smaller than the committed 5.9 um). The
+procedure chose codes 16, 16 and 17. The rounded capacitor design (`filter/design.txt`) gives
+-2.946 dB at 160 Hz, 61.6 dB of least stopband attenuation from 640 Hz to 20 kHz and
+0.37% group-delay deviation to 160 Hz with ideal amplifiers and no mismatch. The array
+holds 1,036 MIM units (804 in the transfer function, 232 as phase-margin loads); the area
+is not reported until the core is drawn.
 
 ## Sign-off
 
@@ -89,4 +124,20 @@ Design benches and the trim benches, outside CI: `make tgate-bench`, `make offse
 
 ## CI time
 
-CI_TABLE
+Measured on this 8-core machine, CPU minutes a run at tt (the whole circuit costs about
+90 CPU seconds a simulated millisecond with the clock-edge timepoints):
+
+| bench | runs in CI | simulated | CPU each |
+|---|---|---|---|
+| pytest (design, measurement and trim tests) | 1 | | 0.3 |
+| pm, startup | 3 each | AC; bias alone for 0.2 ms | 0.25; 0.05 |
+| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.6; 0.3 |
+| power | 1 | 2 ms | about 4 |
+| step | 3 | 14 ms | 35 |
+| sine | 1 | 18 ms | 43 |
+| seqreset | 1 | Icarus | seconds |
+
+That is about 160 CPU minutes, and the clean-clone run took 48 minutes of wall time here
+while other runs shared the machine. Outside CI: `trimdac` about 20 CPU minutes a run
+(nine runs), `trim` about 95 (nine runs, three made), `fullstep` about 35. The `offset`
+design bench is written but has not been run.

@@ -58,10 +58,15 @@ estimated wire loads.
   | 1 | 4 | tt, 3 samples | 1.238 to 1.262 | 1.276 to 1.296 | 19.78 to 20.15 |
   | 2 | 5.5 | tt, nominal | 1.186 | 1.196 | 18.96 |
   | 3 | 6.5 | 3 corners, 3 samples | 1.086 to 1.127 | 1.122 to 1.139 | 17.36 to 18.03 |
+  | 4 | 5.9 | 3 corners, 3 samples | 1.116 to 1.156 | 1.151 to 1.168 | 17.83 to 18.48 |
 
   The mean step tracks within 1.5% across the corners at 27 C, so the window of 1.125 to
   1.2 mV is wide enough, but only just: the largest carry lies up to 3% above the mean.
-  L 5.9 um is the interpolated centre (about 1.155 mV).
+  L 5.9 um, the interpolated centre, is the one committed. trim_step then holds in all
+  nine runs, but two draws (the third, at tt and at ff_hot) reach only 17.91 and 17.83 mV: the unit mismatch moves the mean step by about
+  1.5% and the carries by up to 3%, which is the whole window. Better unit matching (the
+  0.2% planned, or NMOS units at a third of the area for the same match) is the remedy,
+  not another reference length, so trim_reach stays pending.
 - Units of 96 um2 match to about 0.32 to 0.45% (1 sigma, from 20 draws at tt), not the
   0.2% planned. Reaching 0.2% needs about 270 um2 a unit.
 
@@ -91,6 +96,26 @@ estimated wire loads.
 - At that cost the nine runs of the `trim` bench (48 ms of whole-circuit transient each)
   and of the `trimdac` bench (34 ms of the bilinear section each) do not fit CI's budget
   of about 180 CPU minutes. They are run through the Makefile and their rows are pending.
+
+## Switches and clock generator
+
+- With the pfet of the transmission gate at L 0.5 um the signal switch reached 549 kohm
+  near vcm + 0.2 V at ss_cold. At L 0.15 um it leaks about 52 nA/um at ff_hot with its
+  gate at its source. L 0.18 um gives 75 kohm at most (`tgate` bench, ss_cold) and about
+  2.5 nA/um.
+- A subcircuit parameter named `ln` clashed with ngspice's `ln()` function. The clock
+  generator's inverters take `nlen` and `plen`.
+- The netlist converter turned Yosys' net `_0_` (the tie-high) into SPICE node `0`.
+  Names that do not start with a letter are now prefixed.
+
+## Trim procedure
+
+- Three of the nine `trim` runs were made (`make trim-bench`, first sample of each
+  corner, with xmdref2 at L 6.5 um). The search chose codes 16, 16 and 17. The largest
+  trimmed offset was 1.18, 1.77 and 1.69 mV at tt, ss_cold and ff_hot, against 4 mV,
+  and 0.16, 0.38 and 1.41 mV over temperature at 1.8 V. The largest residuals are at
+  1.98 V (1.0 to 1.8 mV at 27 C), so supply sensitivity of the offset is the term to
+  watch, not drift with temperature.
 
 ## Tools
 
