@@ -1,8 +1,8 @@
 .subckt bias en nt pb pc nc dref vdd vss
 
 * ENABLE COMPLEMENT
-xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small enable inverter, long L for leakage
-xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small enable inverter, long L for leakage
+xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small enable inverter, it drives only the clamps
+xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small enable inverter, it drives only the clamps
 
 * BETA MULTIPLIER
 xmref nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference unit, 0.3 uA, copied by every tail
@@ -43,7 +43,7 @@ xmncd nc nc yc vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmncs yc nc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ self-cascode lower device, sets headroom of the mirror
 
 * TRIM REFERENCE
-* One unit plus a longer device at about two thirds of a unit, near 0.5 uA.
+* One unit plus a longer device whose length sets the trim step, about 0.5 uA in all.
 xmdref1 dref nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one reference unit, so Iu tracks the OTA tails
 xmdref2 dref nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=5.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L sets the trim step near 1.16 mV
 
