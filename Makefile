@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/livbessel.toml
 DESIGN := benches/design.toml
 
-.PHONY: all check test design design-check signoff lock tgate-bench offset-bench fullstep-bench trimdac-bench trim-bench clean
+.PHONY: all check test design design-check signoff lock tgate-bench clkgen-bench offset-bench fullstep-bench trimdac-bench trim-bench ota-offset-bench trimref-bench trim-offset-case crossings clean
 
 all: seq design-check
 
@@ -20,8 +20,9 @@ design-check:
 test: seq
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/sec_hq.toml
 
 lock:
 	$(SIGNOFF) lock
@@ -34,6 +35,20 @@ tgate-bench:
 	$(SIGNOFF) sim $(DESIGN) tgate --corner tt
 	$(SIGNOFF) sim $(DESIGN) tgate --corner ff_hot
 
+clkgen-bench:
+	$(SIGNOFF) sim $(DESIGN) clkgen --corner ss_cold,tt,ff_hot
+
+CROSSINGS := ss_cold,ff_hot_lowv,ss_passives_low,ff_passives_high
+
+crossings: seq
+	$(SIGNOFF) sim benches/crossings.toml startup ota_open tgate clkgen trimdac_cell pm wake --corner $(CROSSINGS) --out build/signoff/crossings
+
+trimref-bench:
+	$(SIGNOFF) sim $(DESIGN) trimref --schematic --corner ss_cold,tt,ff_hot --at temp=-20,27,85
+
+ota-offset-bench:
+	$(SIGNOFF) sim $(DESIGN) otaoff --corner tt --at temp=-20,27,85
+
 offset-bench: seq
 	$(SIGNOFF) sim $(DESIGN) offset --corner tt
 
@@ -41,10 +56,22 @@ fullstep-bench: seq
 	$(SIGNOFF) sim $(DESIGN) fullstep --corner ss_cold
 
 trimdac-bench:
-	$(SIGNOFF) sim $(DESIGN) trimdac
+	$(SIGNOFF) sim $(CONFIG) trimdac
 
-trim-bench: seq
-	$(SIGNOFF) sim $(DESIGN) trim
+trim-offset-case: seq layout
+	$(SIGNOFF) sim $(DESIGN) trim15 --corner tt,ss_cold,ff_hot
+
+trim-bench: seq layout
+	$(SIGNOFF) sim $(CONFIG) trim
 
 clean:
 	rm -rf build spec
+
+# LAYOUT
+.PHONY: layout layout-png
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sec_hq.tcl
+
+layout-png: layout
+	klayout -zz -r layout/plot.py

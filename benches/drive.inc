@@ -6,8 +6,7 @@ ccm vcm 0 100n
 
 * CLOCK AND ENABLE
 vclock clkin 0 pulse(0 {vdd} 18.75u 10n 10n 12.49u 25u)
-rclock clkin2 clk 1k
-.include $ROOT/benches/clock_edges.inc
+rclock clkin clk 1k
 venable enin 0 pwl(0 0 {ten} 0 {ten+10n} {vdd})
 renable enin en 1k
 
@@ -23,7 +22,6 @@ rtrim2 t2in trim2 1k
 rtrim1 t1in trim1 1k
 rtrim0 t0in trim0 1k
 
-* FILTER AND LOAD
+* INPUT AND LOAD
 rin inx in 10k
-xdut in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd 0 livbessel
 cout out 0 2p

@@ -2,8 +2,10 @@
 .include $ROOT/benches/netlists.inc
 .param ten=20u code=16
 .include $ROOT/benches/drive.inc
+.include $ROOT/benches/clock_edges.inc
+xdut in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd 0 livbessel_cosim
 vin inx 0 {vdd/2}
-.option klu method=gear
+.option klu method=gear xtrtol=7
 
 .control
 set num_threads=1
@@ -28,6 +30,7 @@ alter vsup dc = 1.98
 alter vref dc = 0.99
 alter vin dc = 0.99
 resume
+rusage everything
 meas tran s1_v162 find v(xdut.s1) at=8.28m
 meas tran s2_v162 find v(xdut.s2) at=8.28m
 meas tran s3_v162 find v(xdut.s3) at=8.28m

@@ -24,42 +24,64 @@ BL_CODES = [16, 0, 31]
 PHASES = {"ph1": (1, 0), "ph2": (0, 1)}
 
 
-def subckt_text(name):
+DRAWN_LOOPS = {1: ("vg1", "v1"), 2: ("vg2", "out")}
+PAIR_WIDTH = 60.0          # input device of cells/ota.spice, all fingers
+
+
+def subckt_text(name, netlist=""):
+    """A section's subcircuit, from the signoff netlist where it is drawn, else its schematic."""
+    pattern = rf"^\.subckt sec_{name}\b.*?^\.ends\b[^\n]*$"
+    match = re.search(pattern, netlist, re.M | re.S | re.I)
+    if match:
+        return match.group(0), True
     text = (ROOT / "cells" / f"sec_{name}.spice").read_text()
-    match = re.search(rf"^\.subckt sec_{name}\b.*?^\.ends sec_{name}\s*$", text, re.M | re.S)
+    match = re.search(pattern, text, re.M | re.S | re.I)
     if not match:
         raise SystemExit(f"pm: no subcircuit sec_{name} in cells/sec_{name}.spice")
-    return match.group(0)
+    return match.group(0), False
 
 
-def opened(name, index):
-    """The section with OTA `index` opened at its inverting input (new port brk)."""
-    body = subckt_text(name)
+def opened(name, index, netlist=""):
+    """The section with OTA `index` opened at its inverting input (new port brk). In a
+    drawn section the input device's gates alone move to brk, so the virtual-ground
+    wiring and switch junctions stay on the loop."""
+    body, drawn = subckt_text(name, netlist)
     lines = body.splitlines()
     header = lines[0].split()
     new_name = f"sec_{name}_open{index}"
     header[1] = new_name
     header.append("brk")
     out = [" ".join(header)]
-    found = False
+    if drawn:
+        vg, amp_out = DRAWN_LOOPS[index]
+        width = 0.0
+    else:
+        vg = amp_out = None
     for line in lines[1:]:
         words = line.split()
-        if words and words[0] == f"xota{index}":
+        if words and words[0].lower() == ".ends":
+            out.append(f"lopen_out {amp_out} brk 1T")
+            out.append(f"lopen_vg {vg} brk 1T")
+            out.append(f".ends {new_name}")
+            continue
+        if drawn and len(words) > 5 and words[0][0] in "xX" and "fet" in words[5] and words[2] == vg:
+            sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            if words[5] != "sky130_fd_pr__nfet_01v8_lvt" or float(sizes.get("l", 0)) != 5.0:
+                raise SystemExit(f"pm: a gate on {vg} of sec_{name} that is not the input pair: {line}")
+            width += float(sizes["w"])
+            words[2] = "brk"
+            line = " ".join(words)
+        elif not drawn and words and words[0] == f"xota{index}":
             if "ota" not in words:
                 raise SystemExit(f"pm: unexpected OTA line in sec_{name}: {line}")
             vg, amp_out = words[2], words[3]
             words[2] = "brk"
-            out.append(" ".join(words))
-            out.append(f"lopen_out {amp_out} brk 1T")
-            out.append(f"lopen_vg {vg} brk 1T")
-            found = True
-            continue
-        if words and words[0].lower() == ".ends":
-            out.append(f".ends {new_name}")
-            continue
+            line = " ".join(words)
         out.append(line)
-    if not found:
+    if vg is None:
         raise SystemExit(f"pm: no xota{index} in sec_{name}")
+    if drawn and abs(width - PAIR_WIDTH) > 0.01:
+        raise SystemExit(f"pm: {width:g} um of input gate on {vg} of sec_{name}, expected {PAIR_WIDTH:g}")
     return "\n".join(out) + "\n", vg
 
 
@@ -112,12 +134,15 @@ def cases():
     return every
 
 
-def build_deck(case, header, netlists):
+def build_deck(case, header, netlist_path):
     tag, name, index, phase, code = case
-    text, vg = opened(name, index)
-    deck = [f"* phase margin, {tag}", f".include {header}"]
-    deck += [f".include {path}" for path in netlists]
-    deck += [(ROOT / "cells" / f"sec_{section}.spice").read_text() for section in ORDER]
+    netlist = pathlib.Path(netlist_path).read_text()
+    text, vg = opened(name, index, netlist)
+    deck = [f"* phase margin, {tag}", f".include {header}", f".include {netlist_path}"]
+    for section in ORDER:
+        body, drawn = subckt_text(section, netlist)
+        if not drawn:
+            deck.append(body)
     deck.append(text)
     deck.append("vsup vdd 0 {vdd}")
     deck.append("vcm vcm 0 {vdd/2}")
@@ -133,6 +158,28 @@ def build_deck(case, header, netlists):
     return "\n".join(deck) + "\n"
 
 
+def run_cases(selected, header, netlist, workdir):
+    """Each case in its own deck; prints every margin and returns the worst a loop."""
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    worst = {}
+    for case in selected:
+        tag, name, index, phase, code = case
+        deck = workdir / f"pm_{tag}.sp"
+        deck.write_text(build_deck(case, header, netlist))
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                             capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        (workdir / f"pm_{tag}.log").write_text(log)
+        if run.returncode != 0:
+            raise SystemExit(f"pm: ngspice failed on {tag}, see {workdir / f'pm_{tag}.log'}")
+        margin = 180.0 + value(log, f"phase_{tag}")
+        print(f"pm_{tag}_deg = {margin:.2f}")
+        print(f"ugf_{tag}_khz = {value(log, f'ugf_{tag}') / 1e3:.1f}")
+        print(f"loop10hz_{tag}_db = {value(log, f'dc_{tag}'):.1f}")
+        worst[(name, index)] = min(worst.get((name, index), 1e9), margin)
+    return worst
+
+
 def value(log, name):
     match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
     if not match:
@@ -146,25 +193,8 @@ def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     if not header or not netlist:
         raise SystemExit("pm: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    (workdir / ".spiceinit").write_text(SPICEINIT)
 
-    worst = {}
-    for case in cases():
-        tag, name, index, phase, code = case
-        deck = workdir / f"pm_{tag}.sp"
-        deck.write_text(build_deck(case, header, [netlist]))
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                             capture_output=True, text=True)
-        log = run.stdout + run.stderr
-        (workdir / f"pm_{tag}.log").write_text(log)
-        if run.returncode != 0:
-            raise SystemExit(f"pm: ngspice failed on {tag}, see {workdir / f'pm_{tag}.log'}")
-        margin = 180.0 + value(log, f"phase_{tag}")
-        print(f"pm_{tag}_deg = {margin:.2f}")
-        print(f"ugf_{tag}_khz = {value(log, f'ugf_{tag}') / 1e3:.1f}")
-        print(f"loop10hz_{tag}_db = {value(log, f'dc_{tag}'):.1f}")
-        worst[(name, index)] = min(worst.get((name, index), 1e9), margin)
-
+    worst = run_cases(cases(), header, netlist, workdir)
     for key, figure in FIGURES.items():
         print(f"{figure} = {worst[key]:.2f}")
     return 0

@@ -2,6 +2,8 @@
 .include $ROOT/benches/netlists.inc
 .param ten=20u code=16
 .include $ROOT/benches/drive.inc
+.include $ROOT/benches/clock_edges.inc
+xdut in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd 0 livbessel
 vin inx 0 sin({vdd/2} 0.4 160)
 
 .option klu method=gear
@@ -10,6 +12,7 @@ vin inx 0 sin({vdd/2} 0.4 160)
 set num_threads=1
 save i(vsup) v(vdd) v(out)
 tran 2.5u 2m
+rusage everything
 meas tran isup avg i(vsup) from=0.5m to=2m
 meas tran vsupply avg v(vdd) from=0.5m to=2m
 let power_uw = -isup*vsupply*1e6

@@ -26,11 +26,16 @@ SINE_FREQUENCY = 160.0
 SINE_AMPLITUDE = 0.4
 SINE_WINDOW = (5.5e-3, 18e-3)
 
-# trimdac bench: code and the end of its window, in order
-TRIM_SCHEDULE = [(0, 3.5e-3), (1, 6.0e-3), (2, 8.5e-3), (3, 11.0e-3), (4, 13.5e-3),
-                 (7, 16.5e-3), (8, 19.0e-3), (15, 22.4e-3), (16, 24.9e-3),
-                 (23, 28.3e-3), (24, 30.8e-3), (31, 34.2e-3)]
-TRIM_AVERAGE = 4
+# trimdac bench: code and the end of its window, in order; the first window opens at the
+# reset release. The level of each code is the final value of a first-order settling fitted
+# over its window, with one time constant shared by all windows.
+TRIM_RELEASE = 0.17e-3
+TRIM_SCHEDULE = [(0, 2.0e-3), (1, 3.5e-3), (2, 4.3e-3), (3, 5.1e-3), (4, 5.9e-3),
+                 (7, 6.7e-3), (8, 7.5e-3), (15, 8.3e-3), (16, 9.1e-3),
+                 (23, 9.9e-3), (24, 10.7e-3), (31, 12.0e-3)]
+TRIM_SKIP = 2                  # periods after a code change left out of the fit
+TRIM_TAU = (0.2e-3, 1.5e-3)    # time constants that the fit may return
+TRIM_FIT_RMS = 10e-6           # largest rms residual of the fit (V)
 CARRIES = [(7, 8), (15, 16), (23, 24)]
 LOW_BITS = [(0, 1), (1, 2), (2, 3), (3, 4)]
 
@@ -131,13 +136,58 @@ def sine_figures(data, outputs):
     return figures
 
 
-def trim_levels(data):
-    levels = {}
+def trim_windows(data):
+    """Samples of each code's window, as (code, periods since its first sample, output)."""
+    windows = []
+    start = TRIM_RELEASE
     for code, end in TRIM_SCHEDULE:
-        times = sample_times(end - TRIM_AVERAGE * PERIOD, end)[-TRIM_AVERAGE:]
+        times = sample_times(start + TRIM_SKIP * PERIOD, end)
+        if len(times) < 10:
+            raise MeasureError(f"code {code}: only {len(times)} samples in its window")
         out = samples(data, "v(out)", times) - samples(data, "v(vcm)", times)
-        levels[code] = float(out.mean())
-    return levels
+        windows.append((code, np.round((times - times[0]) / PERIOD), out))
+        start = end
+    return windows
+
+
+def settle_fit(windows, ratio):
+    """Final value of every window for a settling ratio per period, and the squared residual."""
+    levels = {}
+    squares = 0.0
+    for code, periods, out in windows:
+        basis = np.column_stack([np.ones_like(periods), ratio ** periods])
+        coefficients, *_ = np.linalg.lstsq(basis, out, rcond=None)
+        residual = out - basis @ coefficients
+        squares += float(residual @ residual)
+        levels[code] = float(coefficients[0])
+    return levels, squares
+
+
+def trim_levels(data):
+    """Settled output at each code (volts), with the fitted time constant and rms residual."""
+    windows = trim_windows(data)
+    low, high = (math.exp(-PERIOD / tau) for tau in TRIM_TAU)
+    grid = np.linspace(low, high, 141)
+    errors = [settle_fit(windows, ratio)[1] for ratio in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasureError("the settling time constant lies outside "
+                           f"{TRIM_TAU[0] * 1e3:g} to {TRIM_TAU[1] * 1e3:g} ms")
+    low, high = grid[best - 1], grid[best + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if settle_fit(windows, left)[1] < settle_fit(windows, right)[1]:
+            high = right
+        else:
+            low = left
+    ratio = 0.5 * (low + high)
+    levels, squares = settle_fit(windows, ratio)
+    rms = math.sqrt(squares / sum(len(out) for _, _, out in windows))
+    if rms > TRIM_FIT_RMS:
+        raise MeasureError(f"the settling is not first order: rms residual {rms * 1e6:.2f} uV")
+    return levels, -PERIOD / math.log(ratio), rms
 
 
 def trim_figures(levels):
@@ -179,7 +229,10 @@ def main(argv):
         elif kind == "sine":
             figures = sine_figures(data, sections)
         else:
-            figures = trim_figures(trim_levels(data))
+            levels, tau, rms = trim_levels(data)
+            figures = trim_figures(levels)
+            figures["settle_tau_ms"] = 1e3 * tau
+            figures["fit_rms_uv"] = 1e6 * rms
     except MeasureError as error:
         print(f"sampled.py {kind}: {error}", file=sys.stderr)
         return 1

@@ -2,9 +2,10 @@
 .include $ROOT/benches/netlists.inc
 .param ten=20u code=16
 .include $ROOT/benches/drive.inc
+xdut in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd 0 livbessel_cosim
 vin inx 0 sin({vdd/2} 0.4 160)
 
-.option klu method=gear
+.option klu method=trap xtrtol=7
 
 .control
 set num_threads=1
@@ -12,6 +13,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(vcm) v(xdut.s1) v(xdut.s2) v(xdut.s3)
 tran 2.5u 18m
+rusage everything
 wrdata sine.dat v(out) v(vcm) v(xdut.s1) v(xdut.s2) v(xdut.s3)
 .endc
 .end

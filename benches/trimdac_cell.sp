@@ -25,6 +25,38 @@ Xdut t0 t1 t2 t3 t4 dref fa fb nc vdd vss trimdac
 
 .control
 set num_threads=1
+save i(vfa) i(vfb) i(vdd) v(dref)
+save @m.xdut.xu0.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu1.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu2.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu3.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu4.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu5.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu6.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu7.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu8.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu9.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu10.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu11.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu12.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu13.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu14.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu15.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu16.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu17.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu18.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu19.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu20.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu21.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu22.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu23.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu24.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu25.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu26.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu27.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu28.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu29.x1.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xu30.x1.msky130_fd_pr__pfet_01v8[id]
 tran 0.5u 800u
 
 let ia = -i(vfa) * 1e9
@@ -65,6 +97,20 @@ end
 let iu_na = mean / 2
 echo "iu_na = $&iu_na"
 echo "step_err_pct = $&worst"
+
+* UNIT MATCHING
+* Spread of the 31 unit currents at the end of the run (code 31), as a share of their mean.
+let units = vector(31)
+let k = 0
+foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let current = @m.xdut.xu{$unit}.x1.msky130_fd_pr__pfet_01v8[id]
+  let units[k] = abs(current[length(current) - 1])
+  let k = k + 1
+end
+let spread = sqrt(mean((units - mean(units))^2) * 31 / 30)
+let unit_sigma_pct = 100 * spread / mean(units)
+echo "unit_sigma_pct = $&unit_sigma_pct"
+meas tran dref_v avg v(dref) from=790u to=800u
 
 * SUPPLY CURRENT
 meas tran idd_off_na avg idd from=2u to=9u

@@ -1,17 +1,30 @@
 * UNIT CURRENT SOURCE
+* Nine segments in series make one long device, because the kit models stop at L 20 um
+* and a single device of the same area sits in moderate inversion at 47 nA. The inner
+* diffusions are shared and uncontacted, so they get no series resistance (nrd, nrs 0).
 .subckt trimdac_unit d g s
-X1 n1 g s s sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ four long segments in series for matching
-X2 n2 g n1 s sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
-X3 n3 g n2 s sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
-X4 d g n3 s sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 as=0.348 pd=2.98 ps=2.98
+X1 n1 g s s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 $ L 180 um in all, 0.2 % matching with the headroom left for dref at ss_cold
+X2 n2 g n1 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0
+X3 n3 g n2 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0
+X4 n4 g n3 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0
+X5 n5 g n4 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0
+X6 n6 g n5 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0
+X7 n7 g n6 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0
+X8 n8 g n7 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0
+X9 d g n8 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrs=0
 .ends
 
-* REFERENCE DIODE SEGMENT STACK
+* REFERENCE DIODE STACK
 .subckt trimdac_ref d g s
-X1 n1 g s s sky130_fd_pr__pfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit stack at half W and half L, a quarter of its gate load
-X2 n2 g n1 s sky130_fd_pr__pfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
-X3 n3 g n2 s sky130_fd_pr__pfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
-X4 d g n3 s sky130_fd_pr__pfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78
+X1 n1 g s s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrd=0 $ half the unit length, in the unit's width bin; its W sets the step
+X2 n2 g n1 s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrd=0 nrs=0
+X3 n3 g n2 s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrd=0 nrs=0
+X4 n4 g n3 s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrd=0 nrs=0
+X5 n5 g n4 s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrd=0 nrs=0
+X6 n6 g n5 s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrd=0 nrs=0
+X7 n7 g n6 s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrd=0 nrs=0
+X8 n8 g n7 s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrd=0 nrs=0
+X9 d g n8 s sky130_fd_pr__pfet_01v8 w=1.575 l=10 ad=0.45 as=0.45 pd=3.68 ps=3.68 nrs=0
 .ends
 
 * TRIM BIT INVERTER
@@ -23,7 +36,7 @@ X2 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps
 .subckt trimdac t0 t1 t2 t3 t4 dref fa fb nc vdd vss
 
 * REFERENCE DIODE
-Xd0 dref dref vdd trimdac_ref $ eight stacks put the unit near 47 nA from the 0.5 uA reference
+Xd0 dref dref vdd trimdac_ref $ sixteen stacks put the unit near 47 nA from the 2 uA reference
 Xd1 dref dref vdd trimdac_ref
 Xd2 dref dref vdd trimdac_ref
 Xd3 dref dref vdd trimdac_ref
@@ -31,6 +44,14 @@ Xd4 dref dref vdd trimdac_ref
 Xd5 dref dref vdd trimdac_ref
 Xd6 dref dref vdd trimdac_ref
 Xd7 dref dref vdd trimdac_ref
+Xd8 dref dref vdd trimdac_ref
+Xd9 dref dref vdd trimdac_ref
+Xd10 dref dref vdd trimdac_ref
+Xd11 dref dref vdd trimdac_ref
+Xd12 dref dref vdd trimdac_ref
+Xd13 dref dref vdd trimdac_ref
+Xd14 dref dref vdd trimdac_ref
+Xd15 dref dref vdd trimdac_ref
 
 * BIT 0
 Xu0 p0 dref vdd trimdac_unit $ one instance per unit, so every unit draws its own mismatch
@@ -92,9 +113,30 @@ Xb3 sb t3 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 Xa4 sa tb4 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider for sixteen units
 Xb4 sb t4 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* SUMMING DIODES AND 10:1 MIRRORS
-Xda sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten times the output device, the ratio sets the gain only
-Xdb sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* SUMMING DIODES
+* Ten repeated devices a node, because m on a kit device draws one mismatch for all copies.
+Xda0 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten times the output device, the ratio sets the gain only
+Xda1 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda2 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda3 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda4 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda5 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda6 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda7 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda8 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda9 sa sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb0 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb1 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb2 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb3 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb4 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb5 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb6 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb7 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb8 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb9 sb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 10:1 MIRRORS
 Xma ca sa vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L against DIBL at low Vds, wide for weak inversion at 150 nA
 Xmb cb sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it.
-Findings 1 to 13 and the minor findings come from that review, R2-1 and R2-2
-from a second reading of the plan. Each row gives the failing case, its
+Findings 1 to 13 and the minor findings m1 to m6 come from that review, R2-1 and
+R2-2 from a second reading of the plan, and findings 14 to 16 with m7 to m9 from a
+review of the first transistor cut. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it now. "Not yet run" means
 exactly that: the fix is in the plan or the circuit, but no run has shown it.
 
@@ -20,17 +21,17 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - With 0.8 uA full scale the trim step is about 6 mV, five times the 1.2 mV limit.
      - serious
      - Iu near 5 nA, step 2 Iu G / gm in the 1.125 to 1.2 mV window at 27 C.
-     - ``trimdac`` bench (rows trim_reach, trim_step, run by make trimdac-bench outside CI); ``pm`` bench runs the bilinear OTA at codes 0 and 31.
+     - ``trimdac`` bench in CI (rows trim_reach, trim_step); ``pm`` bench runs the bilinear OTA at codes 0 and 31.
    * - 2
      - The 15 to 16 carry exchanges 15 units for 16, so weak-inversion units lose the step to mismatch.
      - serious
      - Units in strong inversion at ten times Iu, summing nodes mirrored down 10:1 and cascoded.
-     - ``trimdac`` bench on three mismatch samples at every corner (make trimdac-bench, outside CI).
+     - ``trimdac`` bench on three mismatch samples at every corner, in CI.
    * - 3
      - Four OTA offsets reach the output with a gain near 2, 14 mV at 3 sigma before charge injection.
      - serious
      - OTA input offset at most 0.75 mV (1 sigma).
-     - ``trim`` bench (trimmed_offset, make trim-bench, outside CI); four of its nine runs were made for this cut. The OTA's own offset from the model's block simulation is not yet run.
+     - ``trim`` bench in CI on nine draws (trimmed_offset); ``otaoff`` design bench (0.78 mV, 1 sigma, 20 draws at tt). The model's block simulation of the offset is not yet run.
    * - 4
      - The high-Q section first overshoots 13% and reaches 1.6 times full scale.
      - serious
@@ -70,17 +71,17 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - The trim bench took 23 CPU minutes a run with generous settling times.
      - serious
      - Settling from the filter's own figures, 44 ms a run.
-     - CPU time of each bench recorded in the README. Measured here the whole circuit costs about 60 CPU seconds a simulated millisecond, four times the plan's figure, so the trim runs stay out of CI.
+     - CPU time of each bench recorded in the README; see also finding 16.
    * - 12
      - Charge injected at vcm and at the virtual ground moves with the supply, so the trim cannot hold it.
      - serious
      - Least-width switches at vcm and virtual ground, opened first on the early phases.
-     - ``trim`` bench over supply (outside CI, 1.0 to 1.8 mV at 1.98 V after trim at 1.8 V). The ``offset`` design bench (make offset-bench) is written and not yet run.
+     - ``trim`` bench over supply, in CI, with a fresh transient at each supply. The ``offset`` bench started at each supply: -0.71 and +0.04 mV at 1.62 and 1.98 V after a trim at 1.8 V (tt, mismatch off).
    * - 13
      - The DAC's 27 pF gate line slews for 0.6 ms from one unit current.
      - serious
      - A reference of at least 0.5 uA drives the line.
-     - ``wake`` bench prints the DAC current's settling time.
+     - ``wake`` bench prints the DAC current's settling time (25.1 to 29.3 us over the three corners).
    * - m1
      - The scale used the half-power point, not -3.00 dB.
      - minor
@@ -100,7 +101,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - Area left out the dummy units and the input pairs.
      - minor
      - Included in the estimate.
-     - Not yet run: the area is reported once the core is drawn.
+     - The drawn core is 64,966 um2 (``signoff run signoff/sec_hq.toml``); the rest is not drawn yet.
    * - m5
      - The plain MIM model's mismatch differs from the combined models'.
      - minor
@@ -110,7 +111,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - OTA supply rejection was not budgeted.
      - minor
      - At least 66 dB, 0.5 mV in the offset budget.
-     - ``trim`` bench over supply (outside CI).
+     - ``trim`` bench over supply, in CI.
    * - R2-1
      - Codes 0, 7, 8, 15, 16, 23, 24 and 31 never separate the three low bits, so exchanged trim[0] and trim[1] would pass.
      - serious
@@ -121,3 +122,33 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - serious
      - Inner nodes scaled by their L1 norm from the filter input (1.0), so any input within vcm +- 0.4 V stays within +- 0.4 V.
      - ``filter/design.py`` report (L1 norms); ``step`` bench prints inner-node swings; the full-scale step at ss_cold (make fullstep-bench) settles to -0.009 dB with at most 400 mV at an inner node and 415 mV at a section output.
+   * - 14
+     - The trim step follows absolute temperature (+19% and -16%), so a near full-scale correction of an offset that holds still leaves about 2.2 mV at 85 C.
+     - serious
+     - The DAC reference adds Vbe over a res_high_po resistor to copies of the reference unit, so the step holds still over temperature. The random OTA offset holds still too (``otaoff``: 0.794, 0.780, 0.776 mV at -20, 27, 85 C).
+     - ``trimref`` design bench (reference over gm within +1.5% of its 27 C value at every corner); ``trimdac`` at tt over temperature (mean step +0.3% and +1.5%); ``trim`` bench in CI (trimmed_offset); ``trim15`` design case (make trim-offset-case). Supply term: ``offset`` bench started at each supply, -0.71 and +0.04 mV after a trim at 1.8 V, not changed in this cut.
+   * - 15
+     - Units of 96 um2 match to 0.32 to 0.45%, so the DAC uses its whole step window.
+     - serious
+     - Units of nine W 1.1 um, L 20 um segments (198 um2), since the kit's models stop at L 20 um; summing diodes as ten repeated devices; reference copies in the bias four times larger and sixteen reference stacks, against mismatch of the gain path.
+     - ``trimdac_cell`` (0.201%, 20 draws at tt); ``trimdac`` bench in CI on nine draws (trim_reach, trim_step).
+   * - 16
+     - A trim draw costs about 95 CPU minutes and a trimdac draw about 20, so the trim rows cannot run in CI.
+     - serious
+     - The sequencer RTL co-simulated through d_cosim in transients over 2 ms, the trapezoidal rule only where it moves no figure by a tenth of its margin, a fresh transient for each trim check point, a fitted trimdac schedule.
+     - CPU per bench in the README; every locked row in CI. The trim procedure also showed that supply steps inside one transient ring the filter for more than 4 ms, which was the source of the first cut's 1.0 to 1.8 mV residuals at 1.98 V.
+   * - m7
+     - The phase margin was 63.2 deg at ff_hot with estimated wiring only.
+     - minor
+     - The pm rows read the extracted high-Q core.
+     - ``pm`` bench with the drawn core: 68.62 deg (HQ OTA 1) at ff_hot; ``pm_core`` in ``signoff/sec_hq.toml``.
+   * - m8
+     - The comment on the start-up pull-up said about 44 nA.
+     - minor
+     - Comment now gives about 140 nA at ff_hot and 5 nA at ss_cold.
+     - Read in ``cells/bias.spice``.
+   * - m9
+     - The crossings of the supply, temperature and passive ranges had not been run.
+     - minor
+     - ``make crossings``: each block's shortest bench at ss_cold, ff at 1.62 V and 85 C, and passives against transistors.
+     - ``benches/crossings.toml``; figures in the design notes.

@@ -28,6 +28,7 @@ BESSEL7 = [1, 28, 378, 3150, 17325, 62370, 135135, 135135]
 ZEROS = [8.329, 10.57, 19.31]
 
 ORDER = ["lq2", "hq", "lq1", "bl"]
+DRAWN = ["hq"]             # loads from extraction, no wire or bottom-plate estimates
 
 # rounding tolerances of one section against its bilinear target
 TOL_F0 = 0.004
@@ -313,7 +314,8 @@ def main():
     text = report(analog, caps, w3, scale, k)
     outputs = {ROOT / "filter" / "design.txt": text}
     for name in ORDER:
-        outputs[ROOT / "cells" / f"sec_{name}.spice"] = sections.netlist(name, caps[name])
+        outputs[ROOT / "cells" / f"sec_{name}.spice"] = sections.netlist(
+            name, caps[name], estimates=name not in DRAWN)
 
     if args.check:
         stale = [str(path.relative_to(ROOT)) for path, body in outputs.items()

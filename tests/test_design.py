@@ -62,3 +62,10 @@ def test_committed_netlists_match_the_script():
     result = subprocess.run([sys.executable, str(ROOT / "filter" / "design.py"), "--check"],
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_only_drawn_sections_lose_their_estimated_loads():
+    for name in design.ORDER:
+        text = (ROOT / "cells" / f"sec_{name}.spice").read_text()
+        estimates = [line for line in text.splitlines() if line[:2] in ("cw", "cp")]
+        assert bool(estimates) == (name not in design.DRAWN), name

@@ -120,6 +120,66 @@ def test_missing_code_fails():
         sampled.trim_figures(levels)
 
 
+def settling_record(levels, ratio=math.exp(-25e-6 / 0.46e-3), start=0.0):
+    """Output of a first-order section that moves once a period towards each code's level
+    and holds its value from mid-period to the next rising edge."""
+    period = sampled.PERIOD
+    count = int(sampled.TRIM_SCHEDULE[-1][1] / period) + 2
+    edges = sampled.CLOCK_DELAY + period * np.arange(count)
+    value = start
+    held = []
+    for edge in edges:
+        code = next((code for code, end in sampled.TRIM_SCHEDULE if edge < end),
+                    sampled.TRIM_SCHEDULE[-1][0])
+        if edge > sampled.TRIM_RELEASE:
+            value = ratio * value + (1 - ratio) * levels[code]
+        held.append(value)
+    time = np.linspace(0, edges[-1], 40 * count)
+    index = np.clip(np.searchsorted(edges, time + period / 2, side="right") - 1, 0, count - 1)
+    out = np.array(held)[index]
+    return {"time": time, "v(out)": 0.9 + out, "v(vcm)": np.full_like(time, 0.9)}
+
+
+def test_trim_levels_known_answer():
+    levels = ideal_levels(1.16e-3, 0.004)
+    fitted, tau, rms = sampled.trim_levels(settling_record(levels))
+    assert tau == pytest.approx(0.46e-3, rel=1e-3)
+    assert rms < 1e-7
+    for code, _ in sampled.TRIM_SCHEDULE:
+        assert fitted[code] == pytest.approx(levels[code], abs=0.2e-6)
+    figures = sampled.trim_figures(fitted)
+    assert figures["step_max_mv"] == pytest.approx(1.16, abs=1e-3)
+    assert figures["reach_mv"] == pytest.approx(16 * 1.16, abs=1e-3)
+
+
+def test_trim_levels_catch_a_factor_of_two():
+    fitted, _, _ = sampled.trim_levels(settling_record(ideal_levels(2.32e-3)))
+    assert sampled.trim_figures(fitted)["step_max_mv"] == pytest.approx(2.32, abs=1e-3)
+
+
+def test_trim_levels_catch_swapped_bits():
+    levels = ideal_levels(1.16e-3)
+    swapped = {code: levels[(code & ~3) | ((code & 1) << 1) | ((code >> 1) & 1)] for code in range(32)}
+    fitted, _, _ = sampled.trim_levels(settling_record(swapped))
+    assert sampled.trim_figures(fitted)["step_max_mv"] == pytest.approx(2 * 1.16, abs=1e-3)
+
+
+def test_trim_levels_reject_a_second_time_constant():
+    levels = ideal_levels(1.16e-3)
+    fast = settling_record(levels, math.exp(-25e-6 / 0.25e-3))
+    slow = settling_record(levels, math.exp(-25e-6 / 1.0e-3))
+    record = {**fast, "v(out)": 0.5 * (fast["v(out)"] + slow["v(out)"])}
+    with pytest.raises(sampled.MeasureError):
+        sampled.trim_levels(record)
+
+
+def test_trim_levels_reject_a_run_that_stops_early():
+    record = settling_record(ideal_levels(1.16e-3))
+    keep = record["time"] < 11.5e-3
+    with pytest.raises(sampled.MeasureError):
+        sampled.trim_levels({name: values[keep] for name, values in record.items()})
+
+
 def test_deck_schedule_matches():
     deck = (ROOT / "benches" / "trimdac.sp").read_text()
     changes = set()
@@ -129,6 +189,8 @@ def test_deck_schedule_matches():
     assert changes == expected
     run = re.search(r"tran \S+ ([0-9.]+)m", deck)
     assert float(run.group(1)) == pytest.approx(sampled.TRIM_SCHEDULE[-1][1] * 1e3)
+    release = re.search(r"vreset rst 0 pwl\(0 \{vdd\} ([0-9.]+)u", deck)
+    assert float(release.group(1)) * 1e-6 == pytest.approx(sampled.TRIM_RELEASE)
 
 
 # GARBLED INPUT

@@ -1,4 +1,5 @@
 import csv
+import math
 import importlib.util
 import os
 import re
@@ -33,12 +34,18 @@ class TableSpice:
         self.table = table
         self.bits = [0] * procedure.BITS
         self.reads = []
+        self.sessions = []
+        self.closed = 0
 
     @property
     def code(self):
         return sum(bit << index for index, bit in enumerate(self.bits))
 
     def command(self, text):
+        if text.startswith("source "):
+            self.sessions.append([])
+        if self.sessions:
+            self.sessions[-1].append(text)
         alter = re.match(r"alter vt(\d) dc = (\d)", text)
         if alter:
             self.bits[int(alter.group(1))] = int(alter.group(2))
@@ -64,10 +71,13 @@ class TableSpice:
 
     checked = command
 
+    def close(self):
+        self.closed += 1
+
 
 def run_table(column):
     spice = TableSpice(residual_table(column))
-    bench = procedure.FilterBench(spice, "unused.sp", procedure.stop_time())
+    bench = procedure.FilterBench(lambda: spice, "unused.sp", procedure.stop_time())
     lines = []
     code, readings, results = procedure.trim(bench, report=lines.append)
     return code, readings, results, spice
@@ -142,6 +152,111 @@ def test_residual_line_lands_on_known_code(offset_mv, slope_mv, expected):
         assert expected not in (flipped, doubled, halved)
 
 
+# SESSIONS AND SCHEDULE
+
+def test_every_check_point_gets_a_fresh_session():
+    code, readings, results, spice = run_table("pair_low")
+    points = [(temp, vdd) for temp in procedure.CHECK_TEMPS for vdd in procedure.CHECK_SUPPLIES]
+    assert points[0] == (procedure.TRIM_TEMP, procedure.TRIM_VDD)
+    assert len(spice.sessions) == len(points)
+    assert spice.closed == len(spice.sessions)
+    for session, (temp, vdd) in zip(spice.sessions, points):
+        assert session[0] == "source unused.sp"
+        assert f"option temp={temp}" in session
+        assert f"alter vsup dc = {vdd}" in session
+        assert sum(command.startswith("alter vsup") for command in session) == 1
+        assert sum(command.startswith("tran ") for command in session) == 1
+        assert "reset" not in session
+        assert session.index(f"option temp={temp}") < session.index(next(
+            command for command in session if command.startswith("tran ")))
+    search = spice.sessions[0]
+    assert sum(command.startswith("resume") for command in search) >= len(readings)
+
+
+def test_session_catches_errors_written_past_ngspice(tmp_path):
+    session = procedure.SessionProcess(tmp_path / "trim.log")
+    try:
+        lines = session.checked("echo reply = 7")
+        assert procedure.parse_value(lines, "reply", "echo") == 7
+        # The Icarus shim prints its errors on the child's stderr, not through ngspice.
+        with open(tmp_path / "trim.stderr", "a") as errors:
+            errors.write("Error: time reversal (1e-05->9e-06) in Icarus Shim VPI!\n")
+        with pytest.raises(procedure.TrimError, match="time reversal"):
+            session.checked("echo next")
+        assert session.checked("echo again") == ["stdout again"]
+    finally:
+        session.close()
+    assert "> echo reply = 7" in (tmp_path / "trim.log").read_text()
+
+
+def test_code_settle_leaves_the_resolution():
+    assert procedure.code_settle(0) == 0.0
+    previous = 0.0
+    for change in (1, 2, 4, 8, 16, 31):
+        settle = procedure.code_settle(change)
+        assert settle >= previous
+        left = change * procedure.STEP_BOUND * math.exp(-settle / procedure.BILINEAR_TAU)
+        assert left <= procedure.RESOLUTION * (1 + 1e-9)
+        previous = settle
+    assert procedure.code_settle(-8) == procedure.code_settle(8)
+    assert procedure.code_settle(1) >= procedure.SETTLE_CODE_LEAST
+    finer = procedure.code_settle(1, procedure.CHECK_RESOLUTION)
+    assert procedure.STEP_BOUND * math.exp(-finer / procedure.BILINEAR_TAU) <= procedure.CHECK_RESOLUTION * (1 + 1e-9)
+
+
+def test_reads_wait_for_the_code_change():
+    spice = TableSpice(residual_table("pair_low"))
+    bench = procedure.FilterBench(lambda: spice, "unused.sp", procedure.stop_time())
+    bench.start(procedure.TRIM_TEMP, procedure.TRIM_VDD, 16)
+    bench.read("first", "code 16")
+    changed = bench.time
+    bench.set_code(24)
+    times = procedure.read_times(max(bench.ready, bench.time))
+    assert times[0] >= changed + procedure.code_settle(8)
+    bench.read("second", "code 24")
+
+    # The check read of an unchanged code still waits for the finer resolution.
+    bench.set_code(24, procedure.CHECK_RESOLUTION)
+    times = procedure.read_times(max(bench.ready, bench.time))
+    assert times[0] >= changed + procedure.code_settle(8, procedure.CHECK_RESOLUTION)
+    bench.close()
+
+
+def test_cosimulated_top_differs_only_in_the_sequencer():
+    def body(name, subckt, sequencer):
+        lines = (ROOT / "cells" / name).read_text().splitlines()
+        assert lines[0].startswith(f".subckt {subckt} ")
+        assert lines[-1] == f".ends {subckt}"
+        devices = [line.split("$")[0].split() for line in lines[1:-1] if line.strip() and not line.startswith("*")]
+        seq = [words for words in devices if words[0] == "xseq"]
+        assert len(seq) == 1 and seq[0][-1] == sequencer
+        return lines[0].split()[2:], [words for words in devices if words[0] != "xseq"], seq[0][1:-1]
+
+    kit = body("livbessel.spice", "livbessel", "livbessel_seq")
+    cosim = body("livbessel_cosim.spice", procedure.TOP_SUBCKT, "livbessel_seq_cosim")
+    assert kit == cosim
+
+
+
+def test_drawn_section_comes_from_the_signoff_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sec_hq a b\nr1 a b 1k\n.ends sec_hq\n")
+    tops = [ROOT / name for name in procedure.TOPS]
+    deck = procedure.bench_deck(header, netlist, tops)
+    assert len(re.findall(r"^\.subckt sec_hq\b", deck, re.M)) == 0
+    for name in ("sec_lq2", "sec_lq1", "sec_bl", procedure.TOP_SUBCKT):
+        assert len(re.findall(rf"^\.subckt {name}\b", deck, re.M)) == 1
+
+    assert re.search(r"^Bin insrc 0 v = v\(vdd\) / 2 \+ 0$", deck, re.M)
+    deck = procedure.bench_deck(header, netlist, tops, input_offset=0.015)
+    assert re.search(r"^Bin insrc 0 v = v\(vdd\) / 2 \+ 0.015$", deck, re.M)
+
+    netlist.write_text("* no drawn section\n")
+    deck = procedure.bench_deck(header, netlist, tops)
+    assert len(re.findall(r"^\.subckt sec_hq\b", deck, re.M)) == 1
+
 # MEASUREMENT VALIDATION
 
 @pytest.mark.parametrize("column, code, words", [
@@ -204,7 +319,7 @@ def run_standin(tmp_path, netlist):
                        SIGNOFF_HEADER=str(CASES / "trim_header.spice"),
                        SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, str(ROOT / "trim" / "trim.py"), "--top"],
+    return subprocess.run([sys.executable, str(ROOT / "trim" / "trim.py"), "--top", "--subckt", "livbessel"],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
 
 
@@ -219,14 +334,12 @@ def test_standin_circuit_trims_to_expected_code(tmp_path):
     assert int(figures["code"]) == best
     assert float(figures["pretrim_mv"]) == pytest.approx(offsets[16], abs=0.02)
 
-    # Reads right after the enable settle are exact, the others carry the stand-in's
-    # single-pole lag behind the supply step.
+    # Every check point is read after an enable settle at its own supply.
     for temp in procedure.CHECK_TEMPS:
         for vdd in procedure.CHECK_SUPPLIES:
             tag = f"t{temp}_v{round(vdd * 100)}".replace("-", "m")
             expected = standin_offset_mv(best, vdd, temp)
-            tolerance = 0.02 if vdd == procedure.CHECK_SUPPLIES[0] else 0.3
-            assert float(figures[f"res_{tag}_mv"]) == pytest.approx(expected, abs=tolerance)
+            assert float(figures[f"res_{tag}_mv"]) == pytest.approx(expected, abs=0.02)
 
     residuals = [float(value) for name, value in figures.items() if name.startswith("res_")]
     assert float(figures["offset_mv"]) == pytest.approx(max(map(abs, residuals)), abs=1e-3)

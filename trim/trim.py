@@ -4,20 +4,23 @@ import ctypes
 import math
 import os
 import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "/usr/local/lib/libngspice.so"
-EDGES = ROOT / "benches" / "clock_edges.inc"
-TOPS = ["sec_lq2.spice", "sec_hq.spice", "sec_lq1.spice", "sec_bl.spice", "livbessel.spice"]
+TOPS = ["cells/sec_lq2.spice", "cells/sec_hq.spice", "cells/sec_lq1.spice", "cells/sec_bl.spice",
+        "cells/livbessel_cosim.spice", "rtl/livbessel_seq_cosim.spice"]
+TOP_SUBCKT = "livbessel_cosim"
 
 # PROCEDURE
 BITS = 5
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 CHECK_TEMPS = (27, -20, 85)           # the first must be the trim temperature
-CHECK_SUPPLIES = (1.8, 1.62, 1.98)    # the first is also the start-up supply
+CHECK_SUPPLIES = (1.8, 1.62, 1.98)    # the first must be the trim supply
 STRETCH_VDD = 1.8                     # supply of the temperature-only figure
 
 # TIMING
@@ -25,12 +28,18 @@ CLOCK_PERIOD = 25e-6
 CLOCK_RISE = 18.75e-6                 # first rising edge, clk starts low, as in the benches
 EDGE = 10e-9
 EN_RISE = 20e-6
-SETTLE_ENABLE = 5e-3                  # resets release 150 us after en, then 0.1% in 4.75 ms
-SETTLE_CODE = 2.1e-3                  # 1% of a code change through the bilinear pole
-SETTLE_SUPPLY = 3e-3
-READ_PERIODS = 8
+SETTLE_ENABLE = 4e-3                  # resets release 150 us after en; the step response is within 2.5% 3.85 ms later
+BILINEAR_TAU = 0.457e-3               # the bilinear section's pole, 348 Hz
+STEP_BOUND = 1.3e-3                   # above the largest code step
+RESOLUTION = 0.05e-3                  # what is left of a code change at a search read
+CHECK_RESOLUTION = 0.01e-3            # and at the check read of the chosen code
+SETTLE_CODE_LEAST = 0.5e-3
+READ_PERIODS = 4                      # the reads move less than 2 uV from one period to the next
 READ_LEAD = 0.25e-6                   # read this long before clk rises, at the end of ph2
 PRINT_STEP = 2.5e-6                   # the largest useful step, it sets the maximum step
+# The trapezoidal rule and xtrtol moved the readings by 0.03 mV against Gear and kit cells. The
+# 1 Tohm shunt on every node (1 pA at 1 V) keeps DAC mismatch draws from stopping at the enable edge.
+SPICE_OPTIONS = "klu method=trap xtrtol=12 rshunt=1e12"
 MARGIN = 1e-6                         # past the last read before stopping
 
 
@@ -100,6 +109,14 @@ def read_times(start):
     return [CLOCK_RISE + (first + k) * CLOCK_PERIOD - READ_LEAD for k in range(READ_PERIODS)]
 
 
+def code_settle(change, resolution=RESOLUTION):
+    """Time for a change of `change` codes to settle to `resolution` through the bilinear pole.
+    The trim current enters the output section alone, so no other pole is involved."""
+    if change == 0:
+        return 0.0
+    return max(SETTLE_CODE_LEAST, BILINEAR_TAU * math.log(abs(change) * STEP_BOUND / resolution))
+
+
 # NGSPICE SESSION
 
 class Ngspice:
@@ -112,7 +129,7 @@ class Ngspice:
     _running_type = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
     def __init__(self, log_path, library=LIBRARY):
-        self.log = open(log_path, "w")
+        self.log = open(log_path, "a")
         self.lines = []
         self.exited = None
         self.library = ctypes.CDLL(library)
@@ -146,50 +163,131 @@ class Ngspice:
         return list(self.lines)
 
     def checked(self, text):
-        """Run a command that must print no error."""
-        lines = self.command(text)
-        for line in lines:
-            body = line[7:] if line.startswith(("stdout ", "stderr ")) else line
-            lower = body.strip().lower()
-            if lower.startswith("error") or "simulation aborted" in lower or "timestep too small" in lower:
-                raise TrimError(f"ngspice failed at `{text}`: {body.strip()}")
-        return lines
+        return check_lines(text, self.command(text))
 
     def close(self):
         self.log.close()
 
 
+def check_lines(text, lines):
+    """The lines of a command that must print no error."""
+    for line in lines:
+        body = line[7:] if line.startswith(("stdout ", "stderr ")) else line
+        lower = body.strip().lower()
+        if lower.startswith("error") or "simulation aborted" in lower or "timestep too small" in lower:
+            raise TrimError(f"ngspice failed at `{text}`: {body.strip()}")
+    return lines
+
+
+class SessionProcess:
+    """A libngspice session in a child process, one for each transient.
+    Icarus runs a compiled image once a process ("This VVP simulation has already run and
+    can not be reused"), so a second transient in the same session would lose the sequencer.
+    The Icarus shim writes its errors straight to stderr, past ngspice, so the child's stderr
+    goes to a file that is checked after every command."""
+
+    def __init__(self, log_path):
+        self.errors_path = Path(log_path).with_suffix(".stderr")
+        self.errors = open(self.errors_path, "a")
+        self.seen = self.errors_path.stat().st_size
+        self.child = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "--serve", str(log_path)],
+                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=self.errors,
+                                      text=True, bufsize=1)
+
+    def command(self, text):
+        if "\n" in text:
+            raise TrimError(f"one line a command: {text!r}")
+        self.child.stdin.write(text + "\n")
+        self.child.stdin.flush()
+        lines = []
+        while True:
+            reply = self.child.stdout.readline()
+            if not reply:
+                raise TrimError(f"ngspice session ended at `{text}`: {self._new_errors()}")
+            reply = reply.rstrip("\n")
+            if reply.startswith("\0"):
+                break
+            lines.append(reply)
+        if reply != "\0ok":
+            raise TrimError(f"ngspice refused `{text}`")
+        return lines + [f"stderr {line}" for line in self._new_errors().splitlines()]
+
+    def _new_errors(self):
+        with open(self.errors_path, "rb") as handle:
+            handle.seek(self.seen)
+            text = handle.read()
+        self.seen += len(text)
+        return text.decode(errors="replace")
+
+    def checked(self, text):
+        return check_lines(text, self.command(text))
+
+    def close(self):
+        if self.child.poll() is None:
+            self.child.stdin.close()
+            self.child.wait(timeout=60)
+        self.errors.close()
+
+
+def serve(log_path):
+    """Child side of SessionProcess: one command a line in, its printed lines and a status out.
+    Replies go to a copy of stdout, and stdout itself to stderr, so that nothing the simulators
+    write on their own can break a reply."""
+    replies = os.fdopen(os.dup(1), "w")
+    os.dup2(2, 1)
+    session = Ngspice(log_path)
+    for text in sys.stdin:
+        try:
+            lines = session.command(text.rstrip("\n"))
+            status = "ok"
+        except TrimError:
+            lines, status = session.lines, "refused"
+        for line in lines:
+            replies.write(line.replace("\0", " ") + "\n")
+        replies.write(f"\0{status}\n")
+        replies.flush()
+    session.close()
+    return 0
+
+
 # BENCH
 
-def bench_deck(header, netlist, tops):
-    includes = [f".include {header}", f".include {netlist}"]
-    includes += [f".include {top}" for top in tops]
+def bench_deck(header, netlist, tops, subckt=TOP_SUBCKT, input_offset=0.0):
+    """The procedure's deck. The upper netlists are copied in, with $ROOT resolved for d_cosim."""
+    lines = ["livbessel trim procedure", f".include {header}", f".include {netlist}"]
+    drawn = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    for top in tops:
+        text = Path(top).read_text()
+        # A drawn section arrives extracted in the signoff netlist, so its schematic is left out.
+        if set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)) & drawn:
+            continue
+        lines.append(text.replace("$ROOT", str(ROOT)))
     period = CLOCK_PERIOD
     high = period / 2 - EDGE
-    lines = ["livbessel trim procedure", *includes, "",
-             "* SUPPLY", "* The procedure sets the supply through vsup and ignores the corner's vdd.",
-             f"Vsup vsup 0 dc {TRIM_VDD}",
-             "Rsup vsup vdd 1",
-             "Csup vdd 0 10u",
-             "",
-             "* REFERENCE AND INPUT",
-             "Bcm cmsrc 0 v = v(vdd) / 2",
-             "Rcm cmsrc vcm 1k",
-             "Ccm vcm 0 100n",
-             "Rin cmsrc in 10k",
-             "",
-             "* CLOCK AND ENABLE",
-             f"Vclkunit clkunit 0 pulse(0 1 {CLOCK_RISE} {EDGE} {EDGE} {high} {period})",
-             "Bclk clkin 0 v = v(vdd) * v(clkunit)",
-             f".include {EDGES}",
-             "Rclk clkin2 clk 1k",
-             f"Venunit enunit 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + EDGE} 1)",
-             "Ben endrv 0 v = v(vdd) * v(enunit)",
-             "Ren endrv en 1k",
-             "",
-             "* TRIM PINS",
-             "* Each bit is a 0/1 level that the procedure alters. The 1k and 4.5p shape the edge",
-             "* to about 10 ns before it is scaled to the supply."]
+    lines += ["",
+              "* SUPPLY", "* The procedure sets the supply through vsup and ignores the corner's vdd.",
+              f"Vsup vsup 0 dc {TRIM_VDD}",
+              "Rsup vsup vdd 1",
+              "Csup vdd 0 10u",
+              "",
+              "* REFERENCE AND INPUT",
+              "Bcm cmsrc 0 v = v(vdd) / 2",
+              "Rcm cmsrc vcm 1k",
+              "Ccm vcm 0 100n",
+              f"Bin insrc 0 v = v(vdd) / 2 + {input_offset:g}",
+              "Rin insrc in 10k",
+              "",
+              "* CLOCK AND ENABLE",
+              f"Vclkunit clkunit 0 pulse(0 1 {CLOCK_RISE} {EDGE} {EDGE} {high} {period})",
+              "Bclk clkin 0 v = v(vdd) * v(clkunit)",
+              "Rclk clkin clk 1k",
+              f"Venunit enunit 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + EDGE} 1)",
+              "Ben endrv 0 v = v(vdd) * v(enunit)",
+              "Ren endrv en 1k",
+              "",
+              "* TRIM PINS",
+              "* Each bit is a 0/1 level that the procedure alters. The 1k and 4.5p shape the edge",
+              "* to about 10 ns before it is scaled to the supply."]
     for bit in range(BITS):
         lines += [f"Vt{bit} t{bit}unit 0 dc 0",
                   f"Rt{bit}e t{bit}unit t{bit}edge 1k",
@@ -200,60 +298,73 @@ def bench_deck(header, netlist, tops):
               "* OUTPUT LOAD",
               "Cout out 0 2p",
               "",
-              "Xdut in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd 0 livbessel",
-              ".option klu method=gear",
+              f"Xdut in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd 0 {subckt}",
+              f".option {SPICE_OPTIONS}",
               ".end"]
     return "\n".join(lines) + "\n"
 
 
 class FilterBench:
-    """The whole filter in one ngspice session for one mismatch draw. The trim code and the
-    supply change at stop points inside a transient, so every code sees the same draw."""
+    """The whole filter for one mismatch draw. The trim code changes at stop points inside a
+    transient. Every transient runs in a session of its own from open_session, and the deck
+    and the header's seed give each the same draw."""
 
-    def __init__(self, session, deck_path, stop_time):
-        self.spice = session
+    def __init__(self, open_session, deck_path, stop_time):
+        self.open_session = open_session
+        self.spice = None
         self.deck_path = deck_path
         self.stop_time = stop_time
         self.code = None
         self.vdd = None
         self.time = 0.0
         self.ready = 0.0
+        self.change = 0
+        self.changed_at = 0.0
         self.running = False
 
     def load(self):
+        self.close()
+        self.spice = self.open_session()
         self.spice.checked("set num_threads=1")
         self.spice.checked("set ngbehavior=hsa")
         self.spice.checked("set ng_nomodcheck")
         self.spice.checked("set norefvalue")
         self.spice.checked(f"source {self.deck_path}")
+        self.running = False
+
+    def close(self):
+        if self.spice is not None:
+            if self.running:
+                self.spice.command("rusage everything")
+            self.spice.close()
+            self.spice = None
 
     def start(self, temp, vdd, code):
         """A fresh transient at temp, starting at vdd with code, up to the end of the enable settle."""
-        if self.running:
-            self.spice.checked("reset")
+        if self.spice is None or self.running:
+            self.load()
         self.spice.checked(f"option temp={temp}")
         self._apply_code(code)
         self.spice.checked(f"alter vsup dc = {vdd}")
         self.vdd = vdd
         self.time = 0.0
         self.ready = EN_RISE + SETTLE_ENABLE
-        self.running = False
+        self.change = 0
+        self.changed_at = 0.0
 
     def _apply_code(self, code):
         for bit in range(BITS):
             self.spice.checked(f"alter vt{bit} dc = {(code >> bit) & 1}")
         self.code = code
 
-    def set_code(self, code):
+    def set_code(self, code, resolution=RESOLUTION):
+        """Set the code, and read no earlier than the last change has settled to resolution."""
         if code != self.code:
+            self.change = code - self.code
+            self.changed_at = self.time
             self._apply_code(code)
-            self.ready = max(self.ready, self.time + SETTLE_CODE)
-
-    def set_supply(self, vdd):
-        if vdd != self.vdd:
-            self.spice.checked(f"alter vsup dc = {vdd}")
-            self.vdd = vdd
-            self.ready = max(self.ready, self.time + SETTLE_SUPPLY)
+        if self.change:
+            self.ready = max(self.ready, self.changed_at + code_settle(self.change, resolution))
 
     def advance(self, until):
         # `delete all` also drops the save list, so it is given again with each breakpoint.
@@ -285,12 +396,14 @@ class FilterBench:
 def stop_time():
     """A transient end beyond any schedule the procedure can ask for."""
     reads = (READ_PERIODS + 2) * CLOCK_PERIOD
-    search = EN_RISE + SETTLE_ENABLE + (BITS + 2) * (SETTLE_CODE + reads)
-    check = (len(CHECK_SUPPLIES) - 1) * (SETTLE_SUPPLY + reads)
-    return search + check + 1e-3
+    return EN_RISE + SETTLE_ENABLE + (BITS + 2) * (code_settle(1 << BITS) + reads) + 1e-3
 
 
 def trim(bench, report=print):
+    """Search at the trim point, then read the chosen code at every temperature and supply.
+    Each check point but the trim point starts a transient of its own at its supply. A supply
+    stepped inside a transient kicks every integrator, and the output rings for more than
+    4 ms, longer than an enable settle."""
     bench.start(TRIM_TEMP, TRIM_VDD, 1 << (BITS - 1))
 
     def measure(code):
@@ -302,17 +415,16 @@ def trim(bench, report=print):
     code, readings = binary_search(measure)
     results = {}
     for temp in CHECK_TEMPS:
-        if temp != TRIM_TEMP or results:
-            bench.start(temp, CHECK_SUPPLIES[0], code)
-        else:
-            bench.set_code(code)
-            bench.set_supply(CHECK_SUPPLIES[0])
         for vdd in CHECK_SUPPLIES:
-            bench.set_supply(vdd)
+            if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+                bench.set_code(code, CHECK_RESOLUTION)
+            else:
+                bench.start(temp, vdd, code)
             tag = f"t{temp}_v{round(vdd * 100)}".replace("-", "m")
             offset = bench.read(f"res_{tag}", f"code {code} at {temp} C and {vdd} V")
             report(f"res_{tag}_mv = {offset * 1e3:.4f}")
             results[(temp, vdd)] = offset
+    bench.close()
     return code, readings, results
 
 
@@ -328,9 +440,15 @@ def summary(code, readings, results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Production trim of livbessel at 27 C and 1.8 V.")
-    parser.add_argument("--top", nargs="*", default=[str(ROOT / "cells" / name) for name in TOPS],
-                        help="netlists above the leaf cells, ending with the livbessel subcircuit")
+    parser.add_argument("--top", nargs="*", default=[str(ROOT / name) for name in TOPS],
+                        help="netlists above the leaf cells, ending with the top subcircuit")
+    parser.add_argument("--subckt", default=TOP_SUBCKT, help="the top subcircuit to trim")
+    parser.add_argument("--input-offset-mv", type=float, default=0.0,
+                        help="hold the input this far above mid-rail, for a correction near full scale")
+    parser.add_argument("--serve", metavar="LOG", help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
+    if args.serve:
+        return serve(args.serve)
 
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -348,21 +466,23 @@ def main(argv=None):
     workdir.mkdir(parents=True, exist_ok=True)
     os.chdir(workdir)
     deck_path = workdir / "trim.sp"
-    deck_path.write_text(bench_deck(header, netlist, tops))
+    deck_path.write_text(bench_deck(header, netlist, tops, args.subckt, args.input_offset_mv * 1e-3))
+    log_path = workdir / "trim.log"
+    log_path.write_text("")
 
-    session = Ngspice(workdir / "trim.log")
+    bench = FilterBench(lambda: SessionProcess(log_path), deck_path, stop_time())
     try:
-        bench = FilterBench(session, deck_path, stop_time())
-        bench.load()
         code, readings, results = trim(bench)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
-        session.close()
+        bench.close()
 
     for name, value in summary(code, readings, results).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(use.ru_utime + use.ru_stime for use in usage) / 60:.2f}")
     sys.stdout.flush()
     return 0
 

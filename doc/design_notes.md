@@ -1,8 +1,9 @@
 # Design notes
 
-Failures met while building the first transistor-level cut, each with its cause and fix.
-Figures name the bench and corner that gave them; all are schematic simulations with
-estimated wire loads.
+Failures met while building livbessel, each with its cause and fix. Figures name the
+bench and corner that gave them. Up to the section on the drawn core they are schematic
+simulations with estimated wire loads; after it the high-Q biquad is its extracted
+layout wherever a bench runs the whole filter or the phase-margin decks.
 
 ## Filter capacitors
 
@@ -69,6 +70,110 @@ estimated wire loads.
   not another reference length, so trim_reach stays pending.
 - Units of 96 um2 match to about 0.32 to 0.45% (1 sigma, from 20 draws at tt), not the
   0.2% planned. Reaching 0.2% needs about 270 um2 a unit.
+
+### Second cut: matched units
+
+- A single unit device of about 270 um2 is not possible in the kit's models, whose bins stop
+  at L 20 um. At W 13.5 um and L 20 um the unit sits in moderate inversion at 47 nA and
+  matched to 0.60% (60 copies at tt, operating point). Matching at a fixed current follows
+  the total length, so each unit is nine pfet_01v8 segments of W 1.1 um and L 20 um in
+  series (198 um2). The inner shared diffusions carry nrd and nrs of zero, which drops two
+  equations a segment. Units of 8 segments reached 0.217%, of 9 segments 0.201%.
+- `trimdac_cell`, 20 draws at tt: the 31 unit currents spread by 0.201% (1 sigma, pooled),
+  0.163 to 0.234% a draw, against 0.36% for the first cut's units.
+- The reference stacks first took W 0.575 um, which lies in another width bin of the model,
+  and the step moved 16% when their width changed. They now use the unit's bin (W 1.55 um).
+- The units' gate area doubled, so the gate line settled in about 105 us from the 0.5 uA
+  reference (`trimdac_cell`, tt) and `wake` printed wake_dac_us of 87.7 us at tt, over the
+  40 us that the plan gives the lines.
+- With the matched units the nine trimdac draws still spread the mean step by about +-4%
+  (tt: 1.091, 1.181, 1.177 mV; ff_hot: 1.122, 1.213 mV), more than the 6% window. The
+  carries lie within about 2% of the mean, so the spread is in the gain path: the DAC's own
+  reference and 10:1 mirrors give 1.4% (1 sigma, with an ideal reference), and the small
+  reference copies in the bias add the rest against the bilinear OTA's tail.
+- Fix tried for both: the reference copies in the bias are four times larger (four
+  reference units and twelve Vbe copies, about 2 uA at tt), and the DAC takes sixteen
+  reference stacks, so the unit current is unchanged and the gate line is driven four
+  times harder. Figures under Trim reference below.
+- The trimdac bench as rewritten holds each code for 0.8 ms (codes 0, 1 and 31 longer) and
+  `benches/sampled.py` takes each level from a first-order fit with one time constant for
+  all windows; the fit fails above 10 uV rms or outside 0.2 to 1.5 ms. The trapezoidal rule
+  with this schedule cost 332 CPU s a draw against 1,077 s for the first cut's bench
+  (289,393 against 1,534,508 iterations, run side by side), and moved the mean step, the
+  carries and the reach by less than a tenth of their margin. Some mismatch draws then
+  stopped with a timestep too small on a trim pin 0 to 5 us after the enable edge. Gear
+  with gmin 1e-11 S gets past it at tt and ff_hot (544 to 619 CPU s a draw) and shifts the
+  mean step by 0.34%, more than a tenth of its margin. The ss_cold draws still stopped.
+
+## Offset over supply and temperature
+
+- `offset` bench at tt, mismatch off, code 16, at -20, 27 and 85 C. At 1.8 V the output
+  sits 0.62, 0.68 and 0.74 mV above vcm, of which about 0.58 mV is code 16's own half step,
+  so the systematic offset hardly moves with temperature. LQ2, HQ and LQ1 each stay within
+  0.05 mV at 1.8 V.
+- That bench steps the supply with `alter` on vsup, vref and vin alone, so clk, en and the
+  trim pins stay at the starting supply. It showed HQ moving -0.63 and +1.24 mV at 1.62 and
+  1.98 V. Started fresh at each supply (`--at vdd=1.62,1.98`, every pin at the supply), the
+  output sits -0.03 mV above vcm at 1.62 V and 0.71 mV at 1.98 V, so after a trim at 1.8 V
+  the supply moves the output by -0.71 and +0.04 mV. At 1.62 V each section adds about
+  +1.45 mV of its own (LQ2 +1.48, then HQ, LQ1 and BL each invert at DC and add the same),
+  and the alternating signs cancel at the output. The OTA's own systematic offset is flat
+  (`otaoff`, mismatch off: -0.014, -0.022 and -0.029 mV at 1.62, 1.8 and 1.98 V), so this
+  is charge injected at mid-rail, where the transmission gate's pfet stops conducting. It
+  was not changed in this cut.
+- `otaoff`, 20 draws at tt: the input offset of one OTA follower is 0.794, 0.780 and 0.776
+  mV (1 sigma) at -20, 27 and 85 C. The random offset holds still over temperature, so the
+  trim step should too. One sigma of 0.78 mV over 20 draws is just above the plan's 0.75 mV
+  (300 draws of the first cut gave 0.67 mV).
+
+## Trim reference
+
+The input pair's gm follows the beta multiplier's current over its resistor, so a trim unit
+copied from that current made a step that followed absolute temperature. The DAC reference
+now adds a current of Vbe over a res_high_po resistor (a vertical pnp, an equal-Vgs lvt pair
+and an lvt mirror, with its own start-up and clamps) to copies of the reference unit. The
+`trimref` design bench prints the reference current over the input pair's gm (mV) at -20,
+27 and 85 C:
+
+| attempt | reference | tt | ss_cold | ff_hot | 27 C, ss_cold to ff_hot |
+|---|---|---|---|---|---|
+| first cut | one unit plus W 4 L 5.9 copy | 28.43, 30.49, 33.61 | | | 30.19 to 30.83 |
+| 1 | unit plus 3/4 of Vbe/R, L 2 mirrors | 28.4 to 31.3 (-0.7, +2.7%) | 28.6 to 30.1 | 31.1 to 31.8 | 29.07 to 31.13 |
+| 2 | mirrors at L 6 and 8 | -0.6, +2.8% | -1.0, +3.2% | -0.3, +2.6% | 28.29 to 29.34 |
+| 3 | resistor 3.3 to 2.5 Mohm | 31.76, 31.41, 31.46 | 31.13, 30.90, 31.05 | 32.42, 31.96, 31.93 | 30.90 to 31.96 |
+
+- Attempt 1 spread +-3.5% over process at 27 C because the L 2 mirrors' output conductance
+  met drain voltages from 0.50 V (ss_cold) to 0.86 V (ff_hot). Longer mirrors fixed it.
+- The trimdac bench at tt with attempt 3 gave a mean step of 1.1673, 1.1638 and 1.1817 mV
+  at -20, 27 and 85 C (+0.3% and +1.5%), against +19% and -16% for the first cut.
+- The new cell adds about 0.5 uA at tt. `pdown` at ff_hot rose from 10.2 to 18.8 nA, and
+  `wake` at ss_cold gave 17.4 us with the reference settled at 33.5 us.
+
+## Drawn high-Q core
+
+- With `units microns` set before the devices were generated, the kit's transistor generator
+  drew a device without first metal. Units are set only at the end of the script.
+- Metal fragments of the guard ring were read as source and drain strips, so pins collided.
+  Parts are sorted by the extent of their diffusion.
+- Magic's DRC first gave 981 errors: the MIM layer must clear unrelated metal3 by 1.34 um
+  (capm.11), and wide metal3 needs 0.4 um spacing (met3.3d). Wider channels fixed both.
+- vg1 to v1 coupled 250 fF (about 15% of CA) through side-by-side tracks. Reordered tracks
+  bring it to 105 fF, the units' own fringe, which is the same on every capacitor.
+- l1 to vg1 coupled 4.6 fF through neighbouring switch pins, and r1 to v1 40 fF. Moving the
+  left-plate switches and running r1 and r2 between their virtual ground and vss brought
+  them to 0.9, 3.8 and 3.3 fF.
+- The area went from 118,347 um2 to 91,035 and then 64,966 um2 (`signoff run
+  signoff/sec_hq.toml`), by reshaping the first array, turning the mirror devices and
+  running the second-plate tracks under the plates. The unit pitch is about 10.5 um by
+  6.6 um, against the 6.2 um the plan assumed.
+- The extracted core moved step_gain at tt from 0.009 to 0.082 dB. The plate wiring of C1
+  and C3 differs slightly (6.7 and 5.8 fF to r1), which accounts for about 0.06 dB; the
+  layout was not changed for it.
+- Extracted, the HQ phase margins are 70.80/86.32, 72.77/87.56 and 68.62/84.75 deg at tt,
+  ss_cold and ff_hot (`pm_core`), against 66.63 deg for OTA 1 on the schematic without
+  estimated loads.
+- The wake bench probed the HQ tail devices by their schematic names, which the flat
+  extracted netlist does not have.
 
 ## Sequencer in the whole circuit
 
