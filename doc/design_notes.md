@@ -94,7 +94,7 @@ layout wherever a bench runs the whole filter or the phase-margin decks.
 - Fix tried for both: the reference copies in the bias are four times larger (four
   reference units and twelve Vbe copies, about 2 uA at tt), and the DAC takes sixteen
   reference stacks, so the unit current is unchanged and the gate line is driven four
-  times harder. Figures under Trim reference below.
+  times harder. Figures under Trim reach below.
 - The trimdac bench as rewritten holds each code for 0.8 ms (codes 0, 1 and 31 longer) and
   `benches/sampled.py` takes each level from a first-order fit with one time constant for
   all windows; the fit fails above 10 uV rms or outside 0.2 to 1.5 ms. The trapezoidal rule
@@ -141,7 +141,10 @@ and an lvt mirror, with its own start-up and clamps) to copies of the reference 
 | 1 | unit plus 3/4 of Vbe/R, L 2 mirrors | 28.4 to 31.3 (-0.7, +2.7%) | 28.6 to 30.1 | 31.1 to 31.8 | 29.07 to 31.13 |
 | 2 | mirrors at L 6 and 8 | -0.6, +2.8% | -1.0, +3.2% | -0.3, +2.6% | 28.29 to 29.34 |
 | 3 | resistor 3.3 to 2.5 Mohm | 31.76, 31.41, 31.46 | 31.13, 30.90, 31.05 | 32.42, 31.96, 31.93 | 30.90 to 31.96 |
+| 4 (committed) | as 3, every copy four times larger | 124.93, 123.59, 123.81 | 122.35, 121.50, 122.14 | 127.55, 125.75, 125.71 | 121.50 to 125.75 |
 
+- Attempt 4 reads about four times attempt 3, because the reference current is four times
+  larger (see Trim DAC). Over temperature it stays within +1.2% of its 27 C value at every corner.
 - Attempt 1 spread +-3.5% over process at 27 C because the L 2 mirrors' output conductance
   met drain voltages from 0.50 V (ss_cold) to 0.86 V (ff_hot). Longer mirrors fixed it.
 - The trimdac bench at tt with attempt 3 gave a mean step of 1.1673, 1.1638 and 1.1817 mV
@@ -175,6 +178,27 @@ and an lvt mirror, with its own start-up and clamps) to copies of the reference 
 - The wake bench probed the HQ tail devices by their schematic names, which the flat
   extracted netlist does not have.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench at ss_cold and at three crossings:
+ff at 1.62 V and 85 C (ff_hot_lowv), ss at 1.62 V and -20 C with res and cap low
+(ss_passives_low), and ff at 1.98 V and 85 C with res and cap high (ff_passives_high).
+Figures in that order, from `benches/crossings.toml` runs made while the trim DAC was being
+reworked:
+
+| bench | figure | ss_cold | ff_hot_lowv | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| startup | reference settled (us) | 18.5 | 9.38 | 14.1 | 10.3 |
+| ota_open | least gain over vcm +- 0.4 V (dB) | 78.3 | 71.7 | 78.0 | 77.2 |
+| ota_open | phase margin (deg) | 70.5 | 69.9 | 69.7 | 71.1 |
+| tgate | largest on-resistance (kohm) | 75.1 | 5.7 | 75.1 | 2.6 |
+| clkgen | least non-overlap (ns) | 50.5 | 47.4 | 50.5 | 34.2 |
+| pm | least phase margin, LQ1 OTA 2 (deg) | 67.37 | 62.82 | 62.06 | 68.45 |
+
+No block stopped working and no row was missed at a crossing. The `pm` figures are the
+least over the seven OTAs, with the extracted high-Q core. trimdac_cell and wake were not
+run at the crossings, so those two benches of `make crossings` have no recorded figures.
+
 ## Sequencer in the whole circuit
 
 - The first whole-circuit step and sine runs at tt gave -134 dB and -182 dB: every
@@ -198,9 +222,43 @@ and an lvt mirror, with its own start-up and clamps) to copies of the reference 
   a 2.5 us print step, and about 90 with the clock-edge timepoints, against the 15 the
   plan assumed. KLU and the longer print step gained 40% over the defaults (0.4 ms of
   the `power` bench: 33 s against 20 s, the same power to 0.01%).
-- At that cost the nine runs of the `trim` bench (48 ms of whole-circuit transient each)
-  and of the `trimdac` bench (34 ms of the bilinear section each) do not fit CI's budget
-  of about 180 CPU minutes. They are run through the Makefile and their rows are pending.
+- The long transients (step, sine, offset, fullstep and trim) now run the top
+  `livbessel_cosim`, whose sequencer is `rtl/livbessel_seq.sv` itself in Icarus through
+  d_cosim (`rtl/livbessel_seq_cosim.spice`), with `.option xtrtol=7` or 12. wake, pdown and
+  power keep the Yosys netlist of kit cells. No co-simulated run printed an ngspice or
+  Icarus error (step at tt, ss_cold and ff_hot, sine at tt, trim at tt and ff_hot).
+- Side by side at tt against the first cut's netlists (CPU s and Newton iterations):
+
+  | bench | first cut | now | kept settings |
+  |---|---|---|---|
+  | step, 14 ms | 1,519.7 s, 857,658 | 781.6 s, 818,715 | Gear, co-simulated |
+  | sine, 18 ms | 2,060.2 s, 1,111,033 | 826.2 s, 583,614 | trapezoidal, co-simulated |
+  | trim deck, 10.5 ms | 973.8 s, 614,175 | 304.8 s, 271,298 | trapezoidal, xtrtol 12 |
+
+- Each option was kept only where it moved every figure by less than a tenth of its margin:
+
+  | figure | allowance | first cut | option | moved by | kept |
+  |---|---|---|---|---|---|
+  | step_gain, tt, Gear co-simulated | 0.019 dB | 0.00875 | 0.00956 | +0.0008 | yes |
+  | step readings 0 to 8 ms, tt, Gear co-simulated | 0.3% of the step | | | 0.0096% | yes |
+  | step readings, ff_hot, trapezoidal | 0.3% | | | 0.379% | no |
+  | step readings, tt, trapezoidal with xtrtol 12 | 0.3% | | | 0.353% | no |
+  | sine gain, tt, trapezoidal | 0.056 dB | -2.95616 | -2.95738 | -0.0012 | yes |
+  | trim reading, tt, code 16, trapezoidal with xtrtol 12 | 0.22 mV | 0.5778 | 0.5483 | -0.030 mV | yes |
+
+  The trim comparison is on the nominal circuit at tt alone. bypass=1 moved offsets by
+  millivolts, reltol 2e-3 moved section readings by 0.5 mV, and trtol has no effect once an
+  XSPICE device is present.
+- The step bench is 1.9 times faster, not the three times aimed at. The trapezoidal rule
+  would have made it 2.5 to 3.9 times faster but moved its readings by more than the
+  allowance, and the nine-segment DAC units add equations.
+- d_cosim outputs start low, so rst and rst_n both began low and the reset switches sat
+  half on. rst now comes from rst_n through the kit inverter, as in the Yosys netlist, and
+  an unknown output of Icarus reads low until the first clock.
+- libvvp runs its image only once in a process, so the trim procedure runs each transient
+  in a libngspice child process of its own. Two processes gave the same node voltages to
+  seven digits. Icarus prints its errors past ngspice, so the child's standard error is
+  checked after every command.
 
 ## Switches and clock generator
 
@@ -215,12 +273,59 @@ and an lvt mirror, with its own start-up and clamps) to copies of the reference 
 
 ## Trim procedure
 
-- Three of the nine `trim` runs were made (`make trim-bench`, first sample of each
-  corner, with xmdref2 at L 6.5 um). The search chose codes 16, 16 and 17. The largest
-  trimmed offset was 1.18, 1.77 and 1.69 mV at tt, ss_cold and ff_hot, against 4 mV,
-  and 0.16, 0.38 and 1.41 mV over temperature at 1.8 V. The largest residuals are at
-  1.98 V (1.0 to 1.8 mV at 27 C), so supply sensitivity of the offset is the term to
-  watch, not drift with temperature.
+- The first cut's three `trim` runs had their largest residuals at 1.98 V (1.0 to 1.8 mV).
+  Those readings were ringing, not offset: a supply step inside one transient kicks every
+  integrator, the output swung -3.9 to +3.2 mV and had not settled 4.4 ms later, while the
+  settled offsets differ by 0.04 mV. Gear with the kit-cell sequencer rang the same way.
+  Every check point but 27 C and 1.8 V now starts a fresh transient at its own supply, and
+  code settles follow the bilinear pole (tau 0.457 ms) to 0.05 mV for a search read and
+  0.01 mV for the check read. A draw is 47.6 ms of transient and took 22.4 to 25.6 CPU
+  minutes (tt sample 1, ff_hot sample 2, on the first cut's DAC and bias): trimmed offset
+  1.03 and 0.47 mV, 1.01 and 0.42 mV over temperature, codes 12 and 18.
+- The trim DAC's new units made some mismatch draws stop with a timestep too small on a
+  trim pin just after the enable edge, in the trimdac bench and so also in the whole
+  circuit. A 1 Tohm shunt on every node (`rshunt`, 1 pA at 1 V against 47 nA units) lets
+  every trimdac draw pass (Gear, gmin 1e-11). In the trim procedure (trapezoidal rule) it
+  is not enough: in the clean-clone CI run four of nine draws stopped 1.6 to 3.8 us after
+  the enable edge with the same fault on trim0, trim1 or trim3 (tt samples 1 and 3 at the
+  85 C, 1.98 V check point or earlier, ss_cold sample 1, ff_hot sample 3). The five that
+  finished gave 0.23 to 0.68 mV. The cause is not found; the unit strings' drains float
+  while the DAC is off, and the steering gates on the pins couple to them. trimmed_offset
+  stays pending until it is.
+- Design case with the input held 15 mV above vcm (`make trim-offset-case`, nominal, the
+  extracted core). The search read 14.38, 14.47 and 14.17 mV at code 16 and chose code 3 at
+  tt, ss_cold and ff_hot, a correction of about 12.5 steps. Residuals after the trim, in
+  mV, at 27 C over 1.8, 1.62 and 1.98 V and at -20 C over 1.8 and 1.62 V:
+
+  | corner | 27 C, 1.8 V | 1.62 V | 1.98 V | -20 C, 1.8 V | -20 C, 1.62 V |
+  |---|---|---|---|---|---|
+  | tt | -0.29 | -0.24 | -0.73 | -0.54 | -0.26 |
+  | ss_cold | 0.04 | 0.14 | -0.35 | -0.16 | 0.24 |
+  | ff_hot | 0.41 | 0.59 | 0.01 | 0.14 | 0.53 |
+
+  A near full-scale correction moved by 0.2 to 0.3 mV from 27 to -20 C, about 2% of the
+  correction. The runs were stopped before the -20 C, 1.98 V and the 85 C check points, to
+  leave the machine to the clean-clone CI run, so those points were not read.
+
+## Trim reach
+
+trim_reach and trim_step share a window of 6% on the mean step. The `trimdac` bench on
+nine draws at 27 C (reach in mV, largest step in mV):
+
+| attempt | reference | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| first cut | 96 um2 units, reference L 5.9 | 17.83 to 18.48, 1.151 to 1.168 over all nine | | |
+| 1 | 198 um2 units, four stacks of W 1.55, 0.5 uA reference | 17.43 to 18.86, up to 1.223 | stopped | 17.93 to 19.37, up to 1.237 |
+| 2 | copies four times larger, sixteen stacks of W 1.55 | 18.46 to 18.58, up to 1.192 (two draws) | stopped | 18.58 to 18.96, up to 1.203 (two draws) |
+| 3 | as 2, stacks of W 1.575, 1 Tohm shunt | 17.87 to 18.37, 1.142 to 1.178 | 17.29 to 17.79, 1.101 to 1.131 | 18.37 to 18.89, 1.169 to 1.195 |
+
+- Attempt 2 cut the spread between draws from about +-4% to +-1.4% (wake_dac_us 25.1 to
+  29.3 us against 87.7 us in attempt 1), but the mean step still moves about 3.5% from
+  ss_cold to ff_hot at 27 C, because the Vbe part of the reference does not track the
+  beta multiplier over process (see Trim reference). That spread and the draws together
+  are wider than the window, so trim_step holds on all nine draws and trim_reach misses on
+  four (least 17.29 mV at ss_cold). A reference that tracks the input pair's gm over process
+  as well as over temperature is the remedy left open.
 
 ## Tools
 
