@@ -90,9 +90,9 @@ That run ended in SIGNOFF FAIL, because four trim draws stopped and trimmed_offs
 yet on the pending list. The pending list now carries it, and the commit after that run
 changes only the pending list, the trim bench's time-out (45 to 60 minutes) and the
 documents, so the same run is expected to end in SIGNOFF OPEN; that has not been run. Make
-stopped after that failure, so `signoff/sec_hq.toml` did not run in it; its figures come from
-an earlier `signoff run signoff/sec_hq.toml` in this session (SIGNOFF FAIL on pm_core alone,
-before that row was listed as pending).
+stopped after that failure, so `signoff/sec_hq.toml` did not run in it. Run alone on this
+commit, `signoff run signoff/sec_hq.toml` ends in SIGNOFF OPEN (DRC, LVS, extraction and the
+layout fault pass; pm_core is open).
 
 The drawn core is 64,966 um2 (`signoff run signoff/sec_hq.toml`, sec_hq.area_um2) and passes
 the kit's KLayout DRC, Magic's full DRC and LVS against `cells/sec_hq.spice`. Its own row,
