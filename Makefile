@@ -46,6 +46,10 @@ crossings: seq
 trimref-bench:
 	$(SIGNOFF) sim $(DESIGN) trimref --schematic --corner ss_cold,tt,ff_hot --at temp=-20,27,85
 
+trimgain-bench:
+	$(SIGNOFF) sim $(DESIGN) trimgain --corner ss_cold,tt,ff_hot --samples 0 --at temp=27
+	$(SIGNOFF) sim $(DESIGN) trimgain --corner tt --samples 24 --at temp=27
+
 ota-offset-bench:
 	$(SIGNOFF) sim $(DESIGN) otaoff --corner tt --at temp=-20,27,85
 

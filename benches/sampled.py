@@ -16,10 +16,10 @@ CLOCK_DELAY = 18.75e-6     # first rising edge of the bench clock
 PERIOD = 25e-6
 SAMPLE_LEAD = 0.25e-6      # read this long before the rising edge that ends ph2
 
-STEP_TIME = 5.994e-3
+STEP_TIME = 3.494e-3       # the output sat within 55 uV of its 5.9 ms level here (step, three corners, previous DAC)
 STEP_SIZE = 0.1
-STEP_WINDOW = (6e-3, 14e-3)
-SETTLED_FROM = 13e-3
+STEP_WINDOW = (3.5e-3, 11.5e-3)
+SETTLED_FROM = 10.5e-3
 FULL_STEP_SIZE = 0.8
 
 SINE_FREQUENCY = 160.0

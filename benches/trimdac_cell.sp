@@ -23,40 +23,79 @@ R4 p4 t4 1k
 
 Xdut t0 t1 t2 t3 t4 dref fa fb nc vdd vss trimdac
 
+* UNIT MATCHING COPIES
+* The DAC's bits are stacks of 1 to 16 units, so the single unit is measured on 31 bench
+* copies of the one-unit stack, gated at a buffered copy of dref so that they leave the gate
+* line as it is, with their drains held near the summing-diode voltage.
+Egcopy gcopy 0 dref 0 1
+Vdcopy dcopy 0 0.6
+Vc0 dcopy dc0 0
+Xc0 dc0 gcopy vdd trimdac_unit
+Vc1 dcopy dc1 0
+Xc1 dc1 gcopy vdd trimdac_unit
+Vc2 dcopy dc2 0
+Xc2 dc2 gcopy vdd trimdac_unit
+Vc3 dcopy dc3 0
+Xc3 dc3 gcopy vdd trimdac_unit
+Vc4 dcopy dc4 0
+Xc4 dc4 gcopy vdd trimdac_unit
+Vc5 dcopy dc5 0
+Xc5 dc5 gcopy vdd trimdac_unit
+Vc6 dcopy dc6 0
+Xc6 dc6 gcopy vdd trimdac_unit
+Vc7 dcopy dc7 0
+Xc7 dc7 gcopy vdd trimdac_unit
+Vc8 dcopy dc8 0
+Xc8 dc8 gcopy vdd trimdac_unit
+Vc9 dcopy dc9 0
+Xc9 dc9 gcopy vdd trimdac_unit
+Vc10 dcopy dc10 0
+Xc10 dc10 gcopy vdd trimdac_unit
+Vc11 dcopy dc11 0
+Xc11 dc11 gcopy vdd trimdac_unit
+Vc12 dcopy dc12 0
+Xc12 dc12 gcopy vdd trimdac_unit
+Vc13 dcopy dc13 0
+Xc13 dc13 gcopy vdd trimdac_unit
+Vc14 dcopy dc14 0
+Xc14 dc14 gcopy vdd trimdac_unit
+Vc15 dcopy dc15 0
+Xc15 dc15 gcopy vdd trimdac_unit
+Vc16 dcopy dc16 0
+Xc16 dc16 gcopy vdd trimdac_unit
+Vc17 dcopy dc17 0
+Xc17 dc17 gcopy vdd trimdac_unit
+Vc18 dcopy dc18 0
+Xc18 dc18 gcopy vdd trimdac_unit
+Vc19 dcopy dc19 0
+Xc19 dc19 gcopy vdd trimdac_unit
+Vc20 dcopy dc20 0
+Xc20 dc20 gcopy vdd trimdac_unit
+Vc21 dcopy dc21 0
+Xc21 dc21 gcopy vdd trimdac_unit
+Vc22 dcopy dc22 0
+Xc22 dc22 gcopy vdd trimdac_unit
+Vc23 dcopy dc23 0
+Xc23 dc23 gcopy vdd trimdac_unit
+Vc24 dcopy dc24 0
+Xc24 dc24 gcopy vdd trimdac_unit
+Vc25 dcopy dc25 0
+Xc25 dc25 gcopy vdd trimdac_unit
+Vc26 dcopy dc26 0
+Xc26 dc26 gcopy vdd trimdac_unit
+Vc27 dcopy dc27 0
+Xc27 dc27 gcopy vdd trimdac_unit
+Vc28 dcopy dc28 0
+Xc28 dc28 gcopy vdd trimdac_unit
+Vc29 dcopy dc29 0
+Xc29 dc29 gcopy vdd trimdac_unit
+Vc30 dcopy dc30 0
+Xc30 dc30 gcopy vdd trimdac_unit
+
 .control
 set num_threads=1
 save i(vfa) i(vfb) i(vdd) v(dref)
-save @m.xdut.xu0.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu1.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu2.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu3.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu4.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu5.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu6.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu7.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu8.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu9.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu10.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu11.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu12.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu13.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu14.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu15.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu16.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu17.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu18.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu19.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu20.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu21.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu22.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu23.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu24.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu25.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu26.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu27.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu28.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu29.x1.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xu30.x1.msky130_fd_pr__pfet_01v8[id]
+save i(vc0) i(vc1) i(vc2) i(vc3) i(vc4) i(vc5) i(vc6) i(vc7) i(vc8) i(vc9) i(vc10) i(vc11) i(vc12) i(vc13) i(vc14) i(vc15) i(vc16) i(vc17) i(vc18) i(vc19) i(vc20) i(vc21) i(vc22) i(vc23) i(vc24) i(vc25) i(vc26) i(vc27) i(vc28) i(vc29) i(vc30)
 tran 0.5u 800u
 
 let ia = -i(vfa) * 1e9
@@ -99,11 +138,11 @@ echo "iu_na = $&iu_na"
 echo "step_err_pct = $&worst"
 
 * UNIT MATCHING
-* Spread of the 31 unit currents at the end of the run (code 31), as a share of their mean.
+* Spread of the 31 copies' currents at the end of the run, as a share of their mean.
 let units = vector(31)
 let k = 0
 foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  let current = @m.xdut.xu{$unit}.x1.msky130_fd_pr__pfet_01v8[id]
+  let current = i(vc{$unit})
   let units[k] = abs(current[length(current) - 1])
   let k = k + 1
 end

@@ -64,7 +64,9 @@ def deck(header, netlist_path):
         lines.append((ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT)))
     lines += ["xdut in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd 0 livbessel",
               "vin inx 0 {vdd/2}",
-              ".option klu method=gear",
+              # The 1 Tohm shunt on every node (1 pA at 1 V) lets the initial operating point
+              # of the one-stack DAC converge without a failed gmin step at tt.
+              ".option klu method=gear rshunt=1e12",
               "",
               ".control",
               "set num_threads=1"]

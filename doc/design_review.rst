@@ -130,12 +130,12 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
    * - 15
      - Units of 96 um2 match to 0.32 to 0.45%, so the DAC uses its whole step window.
      - serious
-     - Units of nine W 1.1 um, L 20 um segments (198 um2), since the kit's models stop at L 20 um; summing diodes as ten repeated devices; reference copies in the bias four times larger and sixteen reference stacks, against mismatch of the gain path.
-     - ``trimdac_cell`` (0.201%, 20 draws at tt); ``trimdac`` bench in CI on nine draws (trim_reach, trim_step).
+     - Units of nine W 1.1 um, L 20 um segments (198 um2), since the kit's models stop at L 20 um; each bit one stack of 2^k units and the reference one stack of sixteen, as kit devices with m and mult both equal to the unit count (the kit scales the mismatch draw by 1/sqrt(mult), so a stack draws as that many separate units); summing diodes of forty and 10:1 output devices of four units the same way; reference copies in the bias four times larger. The ``trimgain`` design bench splits the step's spread over draws by block: about half comes from the beta multiplier, which the drawn core's OTA tails tie to its present size.
+     - ``trimdac_cell`` (0.201%, 20 draws at tt, on the separate unit stacks that came before the one-stack bits); ``trimgain`` design bench (make trimgain-bench); ``trimdac`` bench in CI on nine draws (trim_reach, trim_step).
    * - 16
      - A trim draw costs about 95 CPU minutes and a trimdac draw about 20, so the trim rows cannot run in CI.
      - serious
-     - The sequencer RTL co-simulated through d_cosim in transients over 2 ms, the trapezoidal rule only where it moves no figure by a tenth of its margin, a fresh transient for each trim check point, a fitted trimdac schedule.
+     - The sequencer RTL co-simulated through d_cosim in transients over 2 ms, the trapezoidal rule only where it moves no figure by a tenth of its margin, a fresh transient for each trim check point, a fitted trimdac schedule, the DAC as one stack a bit (421 transistors in the whole circuit instead of 790), the step applied at 3.5 ms instead of 6 ms.
      - CPU per bench in the README; every locked row in CI. The trim procedure also showed that supply steps inside one transient ring the filter for more than 4 ms, which was the source of the first cut's 1.0 to 1.8 mV residuals at 1.98 V.
    * - m7
      - The phase margin was 63.2 deg at ff_hot with estimated wiring only.

@@ -55,10 +55,11 @@ def test_sine_gain_catches_a_factor_of_two(tmp_path):
 # STEP
 
 def test_step_gain_and_baseline(tmp_path):
-    time = np.linspace(0, 14.1e-3, 60000)
+    time = np.linspace(0, sampled.STEP_WINDOW[1] + 0.1e-3, 60000)
     vcm = np.full_like(time, 0.9)
     settled = 0.097
-    out = vcm + 0.002 + np.where(time > 6e-3, settled * (1 - np.exp(-(time - 6e-3) / 0.5e-3)), 0)
+    start = sampled.STEP_WINDOW[0]
+    out = vcm + 0.002 + np.where(time > start, settled * (1 - np.exp(-(time - start) / 0.5e-3)), 0)
     write_table(tmp_path / "step.dat", {"time": time, "v(out)": out, "v(vcm)": vcm})
     figures = sampled.step_figures(sampled.read_wrdata(tmp_path / "step.dat"), {"bl": "v(out)"})
     assert figures["gain_db"] == pytest.approx(20 * math.log10(0.97), abs=0.002)
@@ -67,9 +68,9 @@ def test_step_gain_and_baseline(tmp_path):
 
 
 def test_step_the_wrong_way_fails(tmp_path):
-    time = np.linspace(0, 14.1e-3, 20000)
+    time = np.linspace(0, sampled.STEP_WINDOW[1] + 0.1e-3, 20000)
     vcm = np.full_like(time, 0.9)
-    out = vcm - np.where(time > 6e-3, 0.1, 0)
+    out = vcm - np.where(time > sampled.STEP_WINDOW[0], 0.1, 0)
     write_table(tmp_path / "step.dat", {"time": time, "v(out)": out, "v(vcm)": vcm})
     with pytest.raises(sampled.MeasureError):
         sampled.step_figures(sampled.read_wrdata(tmp_path / "step.dat"), {})

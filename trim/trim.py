@@ -37,9 +37,13 @@ SETTLE_CODE_LEAST = 0.5e-3
 READ_PERIODS = 4                      # the reads move less than 2 uV from one period to the next
 READ_LEAD = 0.25e-6                   # read this long before clk rises, at the end of ph2
 PRINT_STEP = 2.5e-6                   # the largest useful step, it sets the maximum step
-# The trapezoidal rule and xtrtol moved the readings by 0.03 mV against Gear and kit cells. The
-# 1 Tohm shunt on every node (1 pA at 1 V) keeps DAC mismatch draws from stopping at the enable edge.
-SPICE_OPTIONS = "klu method=trap xtrtol=12 rshunt=1e12"
+# Gear integration: with the trapezoidal rule 8 of 72 check transients at 85 C (nine draws, both
+# supply ends, four codes) stopped with a timestep too small within 1 us of the enable edge, while
+# the bias starts; Gear finished all 72 and reads 0.04 mV from the trapezoidal rule at tt, but two
+# of the product's nine draws still stop at 85 C with it (design notes, Trim procedure). xtrtol
+# keeps the co-simulated sequencer free of Icarus time reversals. The 1 Tohm shunt on every node
+# (1 pA at 1 V) keeps DAC mismatch draws from stopping at the enable edge.
+SPICE_OPTIONS = "klu method=gear xtrtol=12 rshunt=1e12"
 MARGIN = 1e-6                         # past the last read before stopping
 
 

@@ -252,6 +252,28 @@ run at the crossings, so those two benches of `make crossings` have no recorded 
 - The step bench is 1.9 times faster, not the three times aimed at. The trapezoidal rule
   would have made it 2.5 to 3.9 times faster but moved its readings by more than the
   allowance, and the nine-segment DAC units add equations.
+- The clean-clone run of 6fe5489 (stopped before its end) spent 1,573, 1,560 and 1,365 s
+  of wall time on the three step runs with every bench sharing the 8 cores. CI of that
+  commit failed in its spec group after 5,133 s; the part of its output that was kept
+  does not name the row, and since the commit changed only documents, a step run past
+  signoff's 30-minute time-out is the likely cause, not a confirmed one. Two changes cut it: the DAC as one stack a bit (see Trim procedure) and the
+  step applied at 3.494 ms instead of 5.994 ms, with the run ending at 11.5 ms instead of
+  14 ms. In those three step runs the output read at 3.5 ms lay 31 to 53 uV from its
+  level at 5.9 ms, which moves the gain by at most 0.0023 dB against a tenth of the
+  step_gain margin of 0.0107 dB; the settled level is still read over the last 1 ms.
+  `signoff sim signoff/livbessel.toml step --corner tt` with both changes: 1,007 CPU s
+  and 668,805 iterations (812,832 before) with nine trim draws and the power bench sharing
+  the cores, step_gain 0.0857 dB (0.082 dB in the clean-clone run of f1c329f). A run
+  without the clock-edge timepoints at three corners and the previous step at tt, four
+  side by side, all reached the 30-minute time-out, so their figures were not read.
+- With the one-stack DAC the `wake` bench at tt printed "Dynamic gmin stepping failed"
+  before true gmin stepping found the operating point, and `benches/wake.py` voids a run on
+  any such line, so the clean-clone run of this change failed on wake_up at tt. A 1 Tohm
+  shunt on every node (`rshunt=1e12`, as the trim procedure and trimdac use) lets the
+  operating point converge at once. Side by side (`signoff sim ... wake`): wake_up 12.59,
+  18.21 and 8.66 us at tt, ss_cold and ff_hot with the shunt, against no figure, 17.39 and
+  8.18 us without it; the largest move, 0.82 us, is under a tenth of the 87.4 us margin.
+  gmin 1e-11 also converged (12.13 us at tt) and was not kept.
 - d_cosim outputs start low, so rst and rst_n both began low and the reset switches sat
   half on. rst now comes from rst_n through the kit inverter, as in the Yosys netlist, and
   an unknown output of Icarus reads low until the first clock.
@@ -286,12 +308,69 @@ run at the crossings, so those two benches of `make crossings` have no recorded 
   trim pin just after the enable edge, in the trimdac bench and so also in the whole
   circuit. A 1 Tohm shunt on every node (`rshunt`, 1 pA at 1 V against 47 nA units) lets
   every trimdac draw pass (Gear, gmin 1e-11). In the trim procedure (trapezoidal rule) it
-  is not enough: in the clean-clone CI run four of nine draws stopped 1.6 to 3.8 us after
-  the enable edge with the same fault on trim0, trim1 or trim3 (tt samples 1 and 3 at the
-  85 C, 1.98 V check point or earlier, ss_cold sample 1, ff_hot sample 3). The five that
-  finished gave 0.23 to 0.68 mV. The cause is not found; the unit strings' drains float
-  while the DAC is off, and the steering gates on the pins couple to them. trimmed_offset
-  stays pending until it is.
+  is not enough: in the clean-clone CI run on commit f1c329f four of nine draws stopped
+  1.6 to 3.8 us after the enable edge with the same fault on trim0, trim1 or trim3, each
+  in the check transient at 85 C (1.98 V for tt samples 1 and 3 and ss_cold sample 1,
+  1.62 V for ff_hot sample 3). The five that finished gave 0.23 to 0.68 mV.
+- What stops them, from that run's decks re-run to 60 us of the check transient (one
+  libngspice child process a run, as the procedure runs them):
+  - The stop reproduces on the same draw, temperature, supply and code. Saving every node
+    up to the stop shows the bias starting: the start-up node `kick` swings from -0.09 to
+    0.31 V within 0.1 us, the Vbe cell's resistor string and `vd` rise at 3 to 16 V/us,
+    and in the landed DAC the inner nodes of the reference and unit stacks rise at
+    1 to 3 V/us. The trim pins sit at 1e-10 V, so the node that ngspice names is not the
+    one that moves.
+  - Sweep of 72 check transients at 85 C (nine draws of that run, 1.62 and 1.98 V, codes
+    13, 16, 18 and 21), stopped at 60 us:
+
+    | settings | stopped |
+    |---|---|
+    | as landed: trapezoidal, xtrtol 12, rshunt 1e12 | 8 of 72 |
+    | as landed, trim pins driven by the sources without their 1 kohm | 7 of 72 (trouble on enb, p0 and p1 as well) |
+    | as landed with gmin 1e-11 | 4 of 72 |
+    | DAC with one stack a bit (below), trapezoidal | 8 of 72 |
+    | DAC with one stack a bit, enable edge 1 us instead of 10 ns | 13 of 72 |
+    | DAC with one stack a bit, Gear, xtrtol 12, rshunt 1e12 | 0 of 72 |
+
+    gmin 1e-11, abstol 1e-11 or Gear each passed the 14 cases that stopped in the first two
+    sweeps, but only Gear passed the whole sweep. Gear without xtrtol stopped on an Icarus
+    time reversal. `option method=trap` given at a stop point does not change the method of
+    a transient that resumes (the option list still printed GEAR).
+  - One check transient (tt sample 2, 27 C, 1.8 V, code 16, 4.12 ms, runs side by side):
+    previous DAC trapezoidal 206 CPU s; DAC with one stack a bit trapezoidal 101 s,
+    Gear 154 s; the Gear reading was 0.04 mV from the trapezoidal one (-0.589 against
+    -0.628 mV), a tenth of the trimmed_offset margin being 0.33 mV.
+  - So Gear passed that sweep, and it needs the cheaper DAC below to stay inside the CPU
+    budget; both are now in the product. These sweeps ran outside CI and are not part of
+    any bench. "As landed" in the table means the settings and DAC before this change.
+  - It is not the whole fix. With the product as it now is (`signoff sim
+    signoff/livbessel.toml trim`, nine draws, outside CI), two draws still stopped with a
+    timestep too small in an 85 C check transient: ss_cold sample 1 at 1.8 V on trim0
+    (20.13 us, 0.13 us after the enable edge) and tt sample 2 at 1.62 V on trim1 (25.47 us).
+    Those draws are new, since the DAC's instances changed, so the sweep above did not hold
+    them. The seven draws that finished gave trimmed offsets of 0.12 to 0.58 mV (limit 4)
+    and 0.12 to 0.51 mV over temperature at 1.8 V, codes 17 to 21, and took 35.0 to 39.0 CPU
+    minutes a draw with nine draws, the step and the power bench sharing the cores, over
+    the 25 aimed at. trimmed_offset stays pending.
+- The DAC with one nine-segment stack a bit (`m` and `mult` both 2^k on each kit device,
+  and one reference stack with 16) replaced 31 unit stacks and 16 reference stacks, first as
+  a trial and now in the product. It cuts the whole circuit from 790 to 421 transistors (the
+  DAC from 467 to 98). At nominal it gives the same operating point to six digits (dref
+  0.324455 V, 143.452 nA at code 31). The kit scales the mismatch draw of a device by
+  1/sqrt(mult), so a stack of n spreads as n separate units do (40 draws, operating point:
+  16 separate units 0.060%, one stack of 16 0.051%). As a trial, without the other changes
+  below, the trimdac bench on nine draws (new draws, since the instances changed) cost 360
+  to 432 CPU s a draw with 14 simulations sharing 8 cores, and gave trim_step 1.097 to
+  1.223 mV (three draws over 1.2) and trim_reach 17.24 to 19.19 mV (three under 18). The
+  trim procedure with that trial DAC and Gear (nine draws) finished every draw: trimmed
+  offset 0.19 to 0.65 mV, 0.16 to 0.59 mV over temperature at 1.8 V, codes 16 to 21, 29.4
+  to 32.5 CPU minutes a draw with nine draws sharing 8 cores. `trimdac_cell` with 31 bench
+  copies of the one-unit stack (0.5 uA bench reference, so 12 nA a unit) spread 0.27 to
+  0.43% a draw over 20 draws, more than the 0.163 to 0.234% that the same bench read on the
+  previous DAC's own units at code 31; the cause was not looked for.
+- The trial alone would have turned the met trim_step row into a miss, so it landed with
+  the gain-path changes and the lower step described under Trim reach, and the trim
+  procedure now runs Gear.
 - Design case with the input held 15 mV above vcm (`make trim-offset-case`, nominal, the
   extracted core). The search read 14.38, 14.47 and 14.17 mV at code 16 and chose code 3 at
   tt, ss_cold and ff_hot, a correction of about 12.5 steps. Residuals after the trim, in
@@ -318,6 +397,7 @@ nine draws at 27 C (reach in mV, largest step in mV):
 | 1 | 198 um2 units, four stacks of W 1.55, 0.5 uA reference | 17.43 to 18.86, up to 1.223 | stopped | 17.93 to 19.37, up to 1.237 |
 | 2 | copies four times larger, sixteen stacks of W 1.55 | 18.46 to 18.58, up to 1.192 (two draws) | stopped | 18.58 to 18.96, up to 1.203 (two draws) |
 | 3 | as 2, stacks of W 1.575, 1 Tohm shunt | 17.87 to 18.37, 1.142 to 1.178 | 17.29 to 17.79, 1.101 to 1.131 | 18.37 to 18.89, 1.169 to 1.195 |
+| 4 | one stack a bit, 10:1 mirrors four units, reference stack W 1.64 | 17.40 to 18.35, 1.106 to 1.184 | 16.84 to 17.79, 1.067 to 1.134 | 17.89 to 18.84, 1.131 to 1.197 |
 
 - Attempt 2 cut the spread between draws from about +-4% to +-1.4% (wake_dac_us 25.1 to
   29.3 us against 87.7 us in attempt 1), but the mean step still moves about 3.5% from
@@ -326,6 +406,58 @@ nine draws at 27 C (reach in mV, largest step in mV):
   are wider than the window, so trim_step holds on all nine draws and trim_reach misses on
   four (least 17.29 mV at ss_cold). A reference that tracks the input pair's gm over process
   as well as over temperature is the remedy left open.
+- Where the spread comes from: the `trimgain` design bench (`make trimgain-bench`) runs the
+  bias, the DAC and one OTA as a follower at mid-rail, and prints the follower's
+  input-referred shift from code 0 to code 31 over 31 (about 565 uV at tt, which the
+  bilinear section's charge transfer turns into the 1.15 mV output step). It is an
+  operating-point bench of 0.4 ms, about 17 CPU s a draw. Each group's share was read by
+  giving that group's devices `mult=100` without `m` in a scratch copy of the cells, which
+  shrinks their mismatch draw alone and leaves the currents as they are (a diagnosis only,
+  never in the product). 24 draws at tt, 27 C, on the previous DAC:
+
+  | mismatch removed from | 1 sigma of the step (uV) | share of the step's variance |
+  |---|---|---|
+  | nothing | 15.4 (2.7%) | |
+  | beta multiplier core (xmref, xmbeta, xmpref, xmpdio) | 10.6 | 52% (2.0% alone) |
+  | its pfet mirror alone (xmpref, xmpdio) | 14.0 | 17% (1.1%) |
+  | DAC summing diodes, 10:1 mirrors and cascodes | 13.4 | 24% (1.3%) |
+  | OTA tail copies | 14.1 | 17% (1.1%) |
+  | DAC units and reference stacks | 15.1 | 4% (0.5%) |
+  | DAC reference copies in the bias | 15.1 | 4% |
+  | Vbe cell pair and mirror | 15.4 | none |
+
+  The beta multiplier's current moves with the mismatch of its own devices (its current is
+  n UT ln K / R, so 2 mV between xmref and xmbeta moves it about 3%), while the Vbe part of
+  the DAC reference does not, so about half of the step's spread over draws comes from the
+  beta multiplier, not from the DAC.
+- The same bench without mismatch (27 C): 549.1, 564.7 and 577.9 uV at ss_cold, tt and
+  ff_hot; at tt 555.6 uV at 1.62 V and 569.0 uV at 1.98 V; at 1.8 V 555.6 uV at ss and
+  571.8 uV at ff. So of the 5.1% between the ss_cold and ff_hot corners, about half is the
+  supply (the beta multiplier's pfet mirror and the Vbe cell's mirror see drain voltages
+  that follow the supply) and half the process.
+- Attempt 4 with this bench: the one-stack DAC 2.91% (1 sigma, 24 draws at tt); with its
+  10:1 mirrors as one summing device of m 40 and output devices of m 4 (all with mult equal
+  to m, the same operating point at a quarter of the current density) and the beta
+  multiplier's pfet mirror as four units a side, 2.33%. The four-unit pfet mirror was taken
+  out again: with it the co-simulated top found no initial operating point (`step` at tt:
+  gmin and source stepping failed, then too many analog and event-driven alternations at
+  the sequencer's `den`), while the same top without it starts at tt, ss_cold and ff_hot.
+  The OTA tails and xmref could not grow without redrawing the drawn core's OTAs, whose
+  tails copy xmref.
+- With the one-stack DAC, the four-unit 10:1 mirrors and the four-unit pfet mirror, the nine
+  trimdac draws spread the mean step by 1.080 to 1.206 mV, with trim_step over 1.2 on two
+  draws (1.227 mV the largest) and the reach 17.26 to 19.30 mV. So the reference stacks were
+  widened from W 1.575 to 1.64 um (the same width bin), which lowers the step by about 3%.
+  With the pfet mirror taken out (attempt 4 in the table, `signoff sim
+  signoff/livbessel.toml trimdac`, nine draws) the largest step of every draw is under
+  1.2 mV (1.197 mV at most, ff_hot sample 2, a margin of 0.24%), and the reach misses on
+  six of nine draws (16.84 mV the least, at ss_cold sample 1), against four of nine and
+  17.29 mV before. The change trades reach for the CPU that the one-stack DAC saves and
+  for the trimmed_offset row that Gear closes. The remedy for the reach is unchanged:
+  cascode the beta multiplier's mirror and the Vbe cell's mirror against the supply, and
+  give xmref, xmbeta and the tails four times the area (with a start-up that still finds
+  its operating point) in the next drawing of the core. A trimdac draw now costs 272 to
+  304 CPU s with nine draws sharing 8 cores.
 
 ## Tools
 
