@@ -173,6 +173,19 @@ def test_every_check_point_gets_a_fresh_session():
     assert sum(command.startswith("resume") for command in search) >= len(readings)
 
 
+def test_first_stop_message_passes_only_before_the_interruption():
+    # ngspice prints these three lines when the first stop of a transient is met.
+    paused = ["stderr 3 : condition met: stop  when time > 0.0045945",
+              "stderr doAnalyses: Too many iterations without convergence",
+              "stderr tran simulation interrupted"]
+    assert procedure.check_lines("tran 2.5e-06 0.028", paused) == paused
+    with pytest.raises(procedure.TrimError, match="Too many iterations"):
+        procedure.check_lines("tran 2.5e-06 0.028", paused[:2])
+    with pytest.raises(procedure.TrimError, match="Too many iterations"):
+        procedure.check_lines("op", ["stderr doAnalyses: Too many iterations without convergence",
+                                     "stdout no such vector"])
+
+
 def test_session_catches_errors_written_past_ngspice(tmp_path):
     session = procedure.SessionProcess(tmp_path / "trim.log")
     try:

@@ -27,8 +27,8 @@ STRETCH_VDD = 1.8                     # supply of the temperature-only figure
 CLOCK_PERIOD = 25e-6
 CLOCK_RISE = 18.75e-6                 # first rising edge, clk starts low, as in the benches
 EDGE = 10e-9
-EN_RISE = 20e-6
-SETTLE_ENABLE = 4e-3                  # resets release 150 us after en; the step response is within 2.5% 3.85 ms later
+SETTLE_ENABLE = 4e-3                  # from the start of a transient: the resets release at 144 us, and at
+                                      # 4 ms six curves lay within 0.063 mV of their settled level (design notes)
 BILINEAR_TAU = 0.457e-3               # the bilinear section's pole, 348 Hz
 STEP_BOUND = 1.3e-3                   # above the largest code step
 RESOLUTION = 0.05e-3                  # what is left of a code change at a search read
@@ -37,13 +37,15 @@ SETTLE_CODE_LEAST = 0.5e-3
 READ_PERIODS = 4                      # the reads move less than 2 uV from one period to the next
 READ_LEAD = 0.25e-6                   # read this long before clk rises, at the end of ph2
 PRINT_STEP = 2.5e-6                   # the largest useful step, it sets the maximum step
-# Gear integration: with the trapezoidal rule 8 of 72 check transients at 85 C (nine draws, both
-# supply ends, four codes) stopped with a timestep too small within 1 us of the enable edge, while
-# the bias starts; Gear finished all 72 and reads 0.04 mV from the trapezoidal rule at tt, but two
-# of the product's nine draws still stop at 85 C with it (design notes, Trim procedure). xtrtol
-# keeps the co-simulated sequencer free of Icarus time reversals. The 1 Tohm shunt on every node
-# (1 pA at 1 V) keeps DAC mismatch draws from stopping at the enable edge.
-SPICE_OPTIONS = "klu method=gear xtrtol=12 rshunt=1e12"
+# en is high from the start of every transient, so the operating point holds the bias
+# running and no bias start-up falls inside a transient; the wake and startup benches start
+# it from en low. With en rising inside the transient, 17 of 156 check transients at 85 C
+# stopped with a timestep too small while the bias started, even with Gear; with en high
+# from the start none of 216 stopped with the trapezoidal rule, which is 1.4 times cheaper
+# and reads within 0.04 mV of Gear (design notes, Trim procedure). xtrtol keeps the
+# co-simulated sequencer free of Icarus time reversals. The 1 Tohm shunt on every node
+# (1 pA at 1 V) keeps DAC mismatch draws from stopping at the operating point.
+SPICE_OPTIONS = "klu xtrtol=12 rshunt=1e12"
 MARGIN = 1e-6                         # past the last read before stopping
 
 
@@ -175,11 +177,17 @@ class Ngspice:
 
 def check_lines(text, lines):
     """The lines of a command that must print no error."""
-    for line in lines:
-        body = line[7:] if line.startswith(("stdout ", "stderr ")) else line
-        lower = body.strip().lower()
+    bodies = [(line[7:] if line.startswith(("stdout ", "stderr ")) else line).strip() for line in lines]
+    for index, body in enumerate(bodies):
+        lower = body.lower()
         if lower.startswith("error") or "simulation aborted" in lower or "timestep too small" in lower:
-            raise TrimError(f"ngspice failed at `{text}`: {body.strip()}")
+            raise TrimError(f"ngspice failed at `{text}`: {body}")
+        # ngspice reports the first stop of a transient with the iteration-limit message and
+        # then "tran simulation interrupted"; anywhere else the message is a failure.
+        if "too many iterations" in lower:
+            following = bodies[index + 1].lower() if index + 1 < len(bodies) else ""
+            if following != "tran simulation interrupted":
+                raise TrimError(f"ngspice failed at `{text}`: {body}")
     return lines
 
 
@@ -285,8 +293,9 @@ def bench_deck(header, netlist, tops, subckt=TOP_SUBCKT, input_offset=0.0):
               f"Vclkunit clkunit 0 pulse(0 1 {CLOCK_RISE} {EDGE} {EDGE} {high} {period})",
               "Bclk clkin 0 v = v(vdd) * v(clkunit)",
               "Rclk clkin clk 1k",
-              f"Venunit enunit 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + EDGE} 1)",
-              "Ben endrv 0 v = v(vdd) * v(enunit)",
+              "* en is high from the start. The sequencer starts unknown, which reads low, so",
+              "* the integrators are held in reset until it has clocked en through, six clocks on.",
+              "Ben endrv 0 v = v(vdd)",
               "Ren endrv en 1k",
               "",
               "* TRIM PINS",
@@ -352,7 +361,7 @@ class FilterBench:
         self.spice.checked(f"alter vsup dc = {vdd}")
         self.vdd = vdd
         self.time = 0.0
-        self.ready = EN_RISE + SETTLE_ENABLE
+        self.ready = SETTLE_ENABLE
         self.change = 0
         self.changed_at = 0.0
 
@@ -400,7 +409,7 @@ class FilterBench:
 def stop_time():
     """A transient end beyond any schedule the procedure can ask for."""
     reads = (READ_PERIODS + 2) * CLOCK_PERIOD
-    return EN_RISE + SETTLE_ENABLE + (BITS + 2) * (code_settle(1 << BITS) + reads) + 1e-3
+    return SETTLE_ENABLE + (BITS + 2) * (code_settle(1 << BITS) + reads) + 1e-3
 
 
 def trim(bench, report=print):

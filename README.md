@@ -124,7 +124,7 @@ Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pyte
 | wake, pdown, power | `livbessel` | kit cells, with timepoints along every clock edge | Gear (wake with a 1 Tohm shunt on every node) |
 | step, offset, fullstep | `livbessel_cosim` | RTL in Icarus through d_cosim | Gear, `xtrtol=7`, edge timepoints kept |
 | sine | `livbessel_cosim` | RTL in Icarus | trapezoidal, `xtrtol=7` |
-| trim | `livbessel_cosim` | RTL in Icarus, one ngspice process a transient | Gear, `xtrtol=12` |
+| trim | `livbessel_cosim` | RTL in Icarus, one ngspice process a transient, en high from the start | trapezoidal, `xtrtol=12` |
 | trimdac | bilinear section alone | reset from the bench | Gear |
 
 Co-simulation is used only in transients longer than 2 ms. wake, pm and the trim

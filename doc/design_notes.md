@@ -352,6 +352,65 @@ run at the crossings, so those two benches of `make crossings` have no recorded 
     and 0.12 to 0.51 mV over temperature at 1.8 V, codes 17 to 21, and took 35.0 to 39.0 CPU
     minutes a draw with nine draws, the step and the power bench sharing the cores, over
     the 25 aimed at. trimmed_offset stays pending.
+- What closed it: every transient of the procedure now starts with en already high, so
+  the operating point holds the bias running and no bias start-up falls inside a
+  transient (the wake and startup benches start the bias from en low). The sequencer
+  starts unknown, which reads low, so the integrators stay in reset until it has clocked
+  en through: rst_n rose at 143.8 us (tt sample 2, 27 C). The bias was running at the
+  operating point: nt read 0.542575 V at 1 us and 0.542574 V at 290 us.
+  - Sweep of check transients on four draws of the product (tt and ss_cold samples 1 and
+    2), codes 12 to 24, one libngspice child process a run (runs outside CI, not part of
+    any bench):
+
+    | settings | points | stopped |
+    |---|---|---|
+    | as before: en rising at 20 us, Gear, run to 60 us | 85 C at 1.62, 1.8, 1.98 V | 17 of 156 (all 13 codes of ss_cold sample 1 at 1.8 V, and four others) |
+    | en high from the start, trapezoidal, run to 300 us | 85 C at 1.62, 1.8, 1.98 V | 0 of 156 |
+    | en high from the start, trapezoidal, run to 300 us | -20 C at three supplies and 27 C at 1.62 and 1.98 V, codes 16, 18, 20 | 0 of 60 |
+
+  - Settled readings side by side (mV, out minus vcm, each read 6 ms or 16 ms into its
+    transient):
+
+    | draw, point, code | en rising, Gear | en high, Gear | en rising, trapezoidal | en high, trapezoidal |
+    |---|---|---|---|---|
+    | tt sample 2, 27 C, 1.8 V, 16 | -0.7858 (16 ms) | -0.7825 | -0.8161 | -0.8247 (16 ms) |
+    | tt sample 1, 85 C, 1.98 V, 18 | -0.0552 | | | -0.0685 |
+    | ss_cold sample 1, -20 C, 1.62 V, 18 | -0.0416 | | | -0.0650 |
+
+    The start alone moves a reading by 0.003 mV or less, and en high with the trapezoidal
+    rule against en rising with Gear by 0.013 to 0.039 mV, against a tenth of the
+    trimmed_offset margin of 0.34 mV. A 6 ms check transient cost 174 to 179 CPU s with
+    the trapezoidal rule and 236 to 265 s with Gear, six runs side by side.
+  - Settling after the start, from the same runs (out minus vcm every 0.1 ms, against its
+    settled level; six curves, each point above as before and with en high and the
+    trapezoidal rule): at 4.0 ms all six were still 0.050 to 0.063 mV away, at 4.5 ms
+    0.009 to 0.021 mV, and from 5.2 ms on within 0.011 mV. The output does not approach its
+    level monotonically: after the reset release it swings by about 0.8 mV at tt sample 2
+    (a trough at 1.25 ms, a peak at 2.5 ms). So the earlier check reads, 4 ms after the
+    enable edge, carried up to about 0.06 mV of unsettled swing, a fifth of a tenth of the
+    trimmed_offset margin (0.34 mV).
+  - The procedure with en high from the start, the trapezoidal rule and reads 4.5 ms after
+    the start (`signoff sim signoff/livbessel.toml trim --corner tt --samples 2` and the
+    same at ss_cold, four draws sharing the cores) finished all four draws, including the
+    two that had stopped: trimmed offset 0.18 and 0.44 mV at tt, 0.11 and 0.53 mV at
+    ss_cold, 0.11 to 0.47 mV over temperature at 1.8 V, codes 17 and 18. It took 26.6 to
+    28.1 CPU minutes a draw, over the 25 aimed at, so the reads went back to 4 ms after
+    the start (4.02 ms after the enable edge before), which leaves up to 0.063 mV of swing
+    in a check read and takes 4.5 ms of transient off each check point. The nine draws at
+    that schedule are in the clean-clone CI run named in the README.
+  - `xtrtol` sets trtol for the whole circuit once an XSPICE device is present (ngspice
+    prints "Override trtol to 12 for xspice 'A' devices"). One 6 ms check transient (tt
+    sample 2, 27 C, 1.8 V, code 16, trapezoidal, en high, four runs side by side): xtrtol 12
+    175.6 CPU s, -0.8177 mV; xtrtol 20 152.4 s, -0.7886 mV; xtrtol 12 with abstol 1e-11
+    184.1 s, -0.8141 mV; without xtrtol Icarus printed a time reversal at 2.87 ms and the run
+    was stopped. xtrtol 20 would save 13% within the allowance at this point, but
+    it loosens the step control of every device and was not run on the sweep for stops or
+    for Icarus time reversals, so xtrtol stays 12.
+  - The first stop of each transient prints "doAnalyses: Too many iterations without
+    convergence" and then "tran simulation interrupted" (a stop after `resume` prints
+    "pause requested"), with Gear and with the trapezoidal rule alike; the run goes on
+    when resumed. The procedure passes that message only when "tran simulation
+    interrupted" follows it and fails on it anywhere else.
 - The DAC with one nine-segment stack a bit (`m` and `mult` both 2^k on each kit device,
   and one reference stack with 16) replaced 31 unit stacks and 16 reference stacks, first as
   a trial and now in the product. It cuts the whole circuit from 790 to 421 transistors (the
