@@ -65,8 +65,10 @@ def deck(header, netlist_path):
     lines += ["xdut in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd 0 livbessel",
               "vin inx 0 {vdd/2}",
               # The 1 Tohm shunt on every node (1 pA at 1 V) lets the initial operating point
-              # of the one-stack DAC converge without a failed gmin step at tt.
-              ".option klu method=gear rshunt=1e12",
+              # of the one-stack DAC converge without a failed gmin step at tt, and gmin
+              # 1e-11 (10 pA at 1 V a junction) does the same at ff, 1.62 V, 85 C. The
+              # trimdac bench runs the same two options.
+              ".option klu method=gear gmin=1e-11 rshunt=1e12",
               "",
               ".control",
               "set num_threads=1"]

@@ -135,7 +135,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
    * - 16
      - A trim draw costs about 95 CPU minutes and a trimdac draw about 20, so the trim rows cannot run in CI.
      - serious
-     - The sequencer RTL co-simulated through d_cosim in transients over 2 ms, the trapezoidal rule only where it moves no figure by a tenth of its margin, a fresh transient for each trim check point, a fitted trimdac schedule, the DAC as one stack a bit (421 transistors in the whole circuit instead of 790), the step applied at 3.5 ms instead of 6 ms.
+     - The sequencer RTL co-simulated through d_cosim in transients over 2 ms, the trapezoidal rule only where it moves no figure by a tenth of its margin, a fresh transient for each trim check point, a fitted trimdac schedule, the DAC as one stack a bit (421 transistors in the whole circuit instead of 790), the step applied at 3.5 ms instead of 6 ms, and every trim transient started with en already high, so the bias starts at the operating point and the trapezoidal rule runs without the stops that the bias start-up caused at 85 C.
      - CPU per bench in the README; every locked row in CI. The trim procedure also showed that supply steps inside one transient ring the filter for more than 4 ms, which was the source of the first cut's 1.0 to 1.8 mV residuals at 1.98 V.
    * - m7
      - The phase margin was 63.2 deg at ff_hot with estimated wiring only.
@@ -151,4 +151,4 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - The crossings of the supply, temperature and passive ranges had not been run.
      - minor
      - ``make crossings``: each block's shortest bench at ss_cold, ff at 1.62 V and 85 C, and passives against transistors.
-     - ``benches/crossings.toml``; figures in the design notes.
+     - ``benches/crossings.toml``, every bench of ``make crossings`` run at the three crossings and ss_cold; figures in the design notes. The wake bench needed gmin 1e-11 to find its operating point at ff, 1.62 V, 85 C.

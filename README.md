@@ -121,7 +121,7 @@ Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pyte
 
 | bench | top | sequencer | integration |
 |---|---|---|---|
-| wake, pdown, power | `livbessel` | kit cells, with timepoints along every clock edge | Gear (wake with a 1 Tohm shunt on every node) |
+| wake, pdown, power | `livbessel` | kit cells, with timepoints along every clock edge | Gear (wake with gmin 1e-11 and a 1 Tohm shunt on every node) |
 | step, offset, fullstep | `livbessel_cosim` | RTL in Icarus through d_cosim | Gear, `xtrtol=7`, edge timepoints kept |
 | sine | `livbessel_cosim` | RTL in Icarus | trapezoidal, `xtrtol=7` |
 | trim | `livbessel_cosim` | RTL in Icarus, one ngspice process a transient, en high from the start | trapezoidal, `xtrtol=12` |

@@ -195,9 +195,26 @@ reworked:
 | clkgen | least non-overlap (ns) | 50.5 | 47.4 | 50.5 | 34.2 |
 | pm | least phase margin, LQ1 OTA 2 (deg) | 67.37 | 62.82 | 62.06 | 68.45 |
 
+| trimdac_cell | largest step error but the 0-1 and 1-2 steps (%) | 0.34 | 0.40 | 0.34 | 0.40 |
+| trimdac_cell | gate line within 5% after the reference step (us) | 92.0 | 90.9 | 92.0 | 87.2 |
+| wake | wake_up (us) | 17.39 | 10.68 | 13.55 | 13.36 |
+
 No block stopped working and no row was missed at a crossing. The `pm` figures are the
-least over the seven OTAs, with the extracted high-Q core. trimdac_cell and wake were not
-run at the crossings, so those two benches of `make crossings` have no recorded figures.
+least over the seven OTAs, with the extracted high-Q core. The trimdac_cell and wake
+figures are from the later runs `signoff sim benches/crossings.toml trimdac_cell wake` and
+`signoff sim signoff/livbessel.toml wake --corner ss_cold` on the one-stack DAC (mismatch
+off), wake with gmin 1e-11 beside its node shunt. Without gmin the wake run at ff, 1.62 V,
+85 C was void (see Sequencer in the whole circuit).
+
+trimdac_cell reads its 0-1 and 1-2 steps 17 to 49% off at every crossing (48 and 49% at
+ss_cold). At code 0 the A summing diode carries no current, and at code 1 the single unit,
+1.2 nA at the output (the bench's 0.5 uA reference, a quarter of the product's), does not
+bring it up within the bench's 40 us window: at ss_cold ia read 0.007, 0.006, 0.004 and
+-0.001 nA at 305, 310, 320 and 330 us, and 0.72 nA at 340 us, when code 2 switched in. The
+B side, already conducting, lost its unit at once (ib 36.30 to 35.13 nA). So those two steps
+measure the bench's window, not the DAC's weights; the other steps are within 0.40%, and
+the trimdac bench, which holds each code 0.8 ms on the bias's own reference, reads every
+step. The bench's window was not changed, and it was not run at tt in this change.
 
 ## Sequencer in the whole circuit
 
@@ -252,7 +269,7 @@ run at the crossings, so those two benches of `make crossings` have no recorded 
 - The step bench is 1.9 times faster, not the three times aimed at. The trapezoidal rule
   would have made it 2.5 to 3.9 times faster but moved its readings by more than the
   allowance, and the nine-segment DAC units add equations.
-- The clean-clone run of 6fe5489 (stopped before its end) spent 1,573, 1,560 and 1,365 s
+- The clean-clone run of the commit that landed as 3fda06d (stopped before its end) spent 1,573, 1,560 and 1,365 s
   of wall time on the three step runs with every bench sharing the 8 cores. CI of that
   commit failed in its spec group after 5,133 s; the part of its output that was kept
   does not name the row, and since the commit changed only documents, a step run past
@@ -273,7 +290,14 @@ run at the crossings, so those two benches of `make crossings` have no recorded 
   operating point converge at once. Side by side (`signoff sim ... wake`): wake_up 12.59,
   18.21 and 8.66 us at tt, ss_cold and ff_hot with the shunt, against no figure, 17.39 and
   8.18 us without it; the largest move, 0.82 us, is under a tenth of the 87.4 us margin.
-  gmin 1e-11 also converged (12.13 us at tt) and was not kept.
+  gmin 1e-11 also converged (12.13 us at tt) and was not kept then.
+- At the crossing ff, 1.62 V, 85 C the wake bench with that shunt again printed "Dynamic
+  gmin stepping failed" before true gmin stepping found the operating point, so the run was
+  void. With gmin 1e-11 beside the shunt (the trimdac bench's two options) it converges at
+  once there (10.68 us; a shunt of 100 Gohm instead gave 11.26 us), and the bench now runs
+  both. Side by side (`signoff sim signoff/livbessel.toml wake`): wake_up 12.11, 17.39 and
+  10.58 us at tt, ss_cold and ff_hot with gmin, against 12.59, 18.21 and 8.66 us with the
+  shunt alone; the largest move, 1.92 us at ff_hot, is under a tenth of the 81.8 us margin.
 - d_cosim outputs start low, so rst and rst_n both began low and the reset switches sat
   half on. rst now comes from rst_n through the kit inverter, as in the Yosys netlist, and
   an unknown output of Icarus reads low until the first clock.
