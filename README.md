@@ -57,10 +57,11 @@ damped integrator whose OTA drives the pin, and the trim DAC moves its folding c
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 170a274 on 2026-12-24
-(`signoff run signoff/livbessel.toml`), except pm_core, which comes from `signoff run
-signoff/sec_hq.toml`, and wake_up (see below). The HQ biquad is its extracted layout in every
-row; the other blocks are schematics. Full figures are in `doc/design_notes.md`.
+Figures from the clean-clone `.ci/run` of commit 6182b0e ("Wake bench with gmin beside its
+node shunt, converging at every crossing; ...") on 2026-12-25: `signoff run
+signoff/livbessel.toml`, and `signoff run signoff/sec_hq.toml` for pm_core. The HQ biquad is
+its extracted layout in every row; the other blocks are schematics. Full figures are in
+`doc/design_notes.md`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
@@ -72,27 +73,23 @@ row; the other blocks are schematics. Full figures are in `doc/design_notes.md`.
 | pm_lowq1_2 | at least 60 deg | 65.43, 67.37, 63.15 | tt, ss_cold, ff_hot | `pm` |
 | pm_bilinear (codes 16, 0, 31) | at least 60 deg | 67.45, 68.58, 66.03 | tt, ss_cold, ff_hot | `pm` |
 | bias_startup | at most 100 us | 12.5, 19.1, 7.7 | tt, ss_cold, ff_hot | `startup` |
-| wake_up | at most 100 us | 12.59, 18.21, 8.66 | tt, ss_cold, ff_hot | `wake`, `signoff sim` with the shunt of commit 7e4bd85 |
+| wake_up | at most 100 us | 12.11, 17.39, 10.58 | tt, ss_cold, ff_hot | `wake` |
 | power_down_current | at most 200 nA | 4.75, 3.80, 19.04 | tt, ss_cold, ff_hot | `pdown` |
 | power_enabled | at most 45 uW | 41.35 | tt | `power` |
 | step_gain | -0.2 to 0.2 dB | 0.086, 0.073, 0.098 | tt, ss_cold, ff_hot | `step`, extracted core |
 | transistor_gain_160hz | -3.6 to -2.4 dB | -2.886 | tt | `sine`, extracted core |
 | trim_step | at most 1.2 mV | 1.067 to 1.197, nine draws | three corners at 27 C, three samples | `trimdac` |
 | trim_reach | at least 18 mV | 16.84 to 18.84, six of nine under (pending) | three corners at 27 C, three samples | `trimdac` |
-| trimmed_offset | at most 4 mV | 0.12 to 0.58 on seven draws; two draws stopped (pending) | three corners, three samples | `trim` |
-| trimmed_offset_over_temperature (stretch) | at most 2 mV | 0.12 to 0.51 on the same seven draws | three corners, three samples | `trim` |
+| trimmed_offset | at most 4 mV | 0.145 to 0.605, nine draws, codes 17, 18 and 21 | three corners, three samples | `trim` |
+| trimmed_offset_over_temperature (stretch) | at most 2 mV | 0.064 to 0.535, nine draws | three corners, three samples | `trim` |
 | sequencer_reset | 0 outputs | 0 | RTL and gate netlist | `seqreset` |
 | pm_core (`signoff/sec_hq.toml`) | at least 60 deg | 70.80, 72.77, 68.62 (pending, held to the schematic, see below) | tt, ss_cold, ff_hot | `pm_core` |
 | gain_160hz, stopband_attenuation, group_delay_flatness, output_noise, model_agreement | | not built (pending) | | the model |
 | sequencer_bench, sequencer_route, sequencer_slack_slow, sequencer_slack_fast | | not built (pending) | | |
 
-That run ended in SIGNOFF FAIL on wake_up alone: at tt the wake bench's operating point
-needed true gmin stepping after a failed dynamic gmin step, and `benches/wake.py` voids a run
-on such a line. Commit 7e4bd85 gives that bench a 1 Tohm node shunt; the wake figures above
-are from `signoff sim signoff/livbessel.toml wake` at each corner with that shunt, and their
-side-by-side comparison is in the design notes. Make stopped after the failure, so
-`signoff/sec_hq.toml` did not run in that clean-clone run; its figures above are from the
-earlier runs of the drawn core, which this change does not touch.
+That run ended in SIGNOFF OPEN for both configurations: every row that failed is on the
+pending list. pm_core's figures are from that run of `signoff run signoff/sec_hq.toml`,
+which labels them schematic, since the bench's bias and load are schematics.
 
 The drawn core is 64,966 um2 (`signoff run signoff/sec_hq.toml`, sec_hq.area_um2) and passes
 the kit's KLayout DRC, Magic's full DRC and LVS against `cells/sec_hq.spice`. Its own row,
@@ -153,27 +150,28 @@ temperature and passive ranges (`make crossings`). `make layout-png` redraws
 
 ## CI time
 
-CPU minutes a run (`rusage everything`) on this 8-core machine: from the clean-clone run of
-commit 170a274 where the row says so, with every bench sharing the cores, otherwise at tt from
-earlier runs made side by side with the first cut's netlists:
+Minutes a run on this 8-core machine, from the clean-clone run named under Results, with
+every bench sharing the cores. The ngspice benches report `rusage everything`, whose "Total
+elapsed time" is the run's own time and equals its CPU time only while it has a core to
+itself; the trim procedure reports the CPU time of itself and its ngspice processes
+(`getrusage`). Rows marked "earlier" are from earlier runs at tt.
 
-| bench | runs in CI | simulated | CPU each |
+| bench | runs in CI | simulated | minutes each |
 |---|---|---|---|
-| pytest (design, measurement and trim tests) | 1 | | 0.2 |
-| drawn core: layout, DRC, LVS, extraction, pm_core | 1, three corners | AC | 0.5 in all |
-| pm, startup | 3 each | AC; bias alone for 0.2 ms | 0.4; 0.05 |
-| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 1.4; 0.2 |
-| power | 1 | 2 ms | 3.4 |
-| step | 3 | 11.5 ms, co-simulated | 11 to 12 in the clean-clone run (previous DAC, 14 ms: 26 there; first cut 25 alone) |
-| sine | 1 | 18 ms, co-simulated | 10.5 in the clean-clone run (first cut 34) |
-| trimdac | 9 | 12 ms of the bilinear section | 3.9 to 5.1 in the clean-clone run (first cut 18) |
-| trim | 9 | 47.6 ms in 9 transients | 32 to 36 in the clean-clone run, Gear (first cut about 95) |
+| pytest (design, measurement and trim tests) | 1 | | 0.3 |
+| drawn core: layout, DRC, LVS, extraction, pm_core | 1, three corners | AC | 0.5 in all (earlier) |
+| pm, startup | 3 each | AC; bias alone for 0.2 ms | 0.4; 0.05 (earlier; they print no total) |
+| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.97 to 1.08; 0.24 to 0.30 |
+| power | 1 | 2 ms | 4.2 |
+| step | 3 | 11.5 ms, co-simulated | 12.0 to 12.9 (first cut 25 alone) |
+| sine | 1 | 18 ms, co-simulated | 11.6 (first cut 34) |
+| trimdac | 9 | 12 ms of the bilinear section | 4.4 to 5.3 (first cut 18) |
+| trim | 9 | about 47 ms in 9 transients, trapezoidal, en high from the start | 23.4 to 27.3 CPU (first cut about 95) |
 | seqreset, faults | 1 | Icarus; startup again at three corners, LVS of the faulty core | under 1 |
 
-The clean-clone run of commit 170a274 took about 62 minutes of wall time. Its simulations
-reported about 381 CPU minutes (`rusage` in the run logs: trim 289, trimdac 40, step 35, sine
-10.5, power 3.4, wake 2.3, pdown 0.6; pm and startup print no total), against 513 for the
-previous DAC, still above the 360 planned. Nine trim draws ran in parallel with the rest
-and each reported 32 to 36 CPU minutes (the seven that finished), against the 25 aimed at,
-because Gear costs about half again over the trapezoidal rule. The step bench took 11 to
-12 CPU minutes a corner with every bench sharing the cores.
+The run took 50.6 minutes of wall time (its spec group 49.6). The simulations that report a
+figure add up to 325 minutes (trim 224.7, trimdac 43.1, step 37.3, sine 11.6, power 4.2,
+wake 3.0, pdown 0.8), against 381 in the run before this change (trim 289 with Gear) and 513
+with the previous DAC, inside the 360 planned. Five of the nine trim draws took more than
+the 25 CPU minutes aimed at (27.3 the most). The step bench is 1.9 times faster than the
+first cut's netlists, not the three times aimed at (design notes, Simulation cost).

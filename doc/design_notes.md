@@ -420,8 +420,10 @@ step. The bench's window was not changed, and it was not run at tt in this chang
     ss_cold, 0.11 to 0.47 mV over temperature at 1.8 V, codes 17 and 18. It took 26.6 to
     28.1 CPU minutes a draw, over the 25 aimed at, so the reads went back to 4 ms after
     the start (4.02 ms after the enable edge before), which leaves up to 0.063 mV of swing
-    in a check read and takes 4.5 ms of transient off each check point. The nine draws at
-    that schedule are in the clean-clone CI run named in the README.
+    in a check read and takes 4.5 ms of transient off each check point. At that schedule
+    the clean-clone CI run of commit 6182b0e finished all nine draws: trimmed offset 0.145
+    to 0.605 mV (limit 4), 0.064 to 0.535 mV over temperature at 1.8 V, codes 17, 18 and
+    21, 23.4 to 27.3 CPU minutes a draw with every bench sharing the cores (five over 25).
   - `xtrtol` sets trtol for the whole circuit once an XSPICE device is present (ngspice
     prints "Override trtol to 12 for xspice 'A' devices"). One 6 ms check transient (tt
     sample 2, 27 C, 1.8 V, code 16, trapezoidal, en high, four runs side by side): xtrtol 12
