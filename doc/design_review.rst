@@ -136,7 +136,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - A trim draw costs about 95 CPU minutes and a trimdac draw about 20, so the trim rows cannot run in CI.
      - serious
      - The sequencer RTL co-simulated through d_cosim in transients over 2 ms, the trapezoidal rule only where it moves no figure by a tenth of its margin, a fresh transient for each trim check point, a fitted trimdac schedule, the DAC as one stack a bit (421 transistors in the whole circuit instead of 790), the step applied at 3.5 ms instead of 6 ms, and every trim transient started with en already high, so the bias starts at the operating point and the trapezoidal rule runs without the stops that the bias start-up caused at 85 C.
-     - CPU per bench in the README (325 simulated minutes and 50.6 minutes of wall time in the clean-clone run of commit 6182b0e); every locked row in CI. The trim procedure also showed that supply steps inside one transient ring the filter for more than 4 ms, which was the source of the first cut's 1.0 to 1.8 mV residuals at 1.98 V.
+     - CPU per bench in the README (325 minutes of simulation and 50.6 minutes of wall time in the clean-clone run of commit 6182b0e); every locked row in CI. The trim procedure also showed that supply steps inside one transient ring the filter for more than 4 ms, which was the source of the first cut's 1.0 to 1.8 mV residuals at 1.98 V.
    * - m7
      - The phase margin was 63.2 deg at ff_hot with estimated wiring only.
      - minor
