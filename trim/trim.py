@@ -45,7 +45,7 @@ PRINT_STEP = 2.5e-6                   # the largest useful step, it sets the max
 # and reads within 0.04 mV of Gear (design notes, Trim procedure). xtrtol keeps the
 # co-simulated sequencer free of Icarus time reversals. The 1 Tohm shunt on every node
 # (1 pA at 1 V) keeps DAC mismatch draws from stopping at the operating point.
-SPICE_OPTIONS = "klu xtrtol=12 rshunt=1e12"
+SPICE_OPTIONS = "klu method=trap xtrtol=12 rshunt=1e12"
 MARGIN = 1e-6                         # past the last read before stopping
 
 
