@@ -57,9 +57,10 @@ damped integrator whose OTA drives the pin, and the trim DAC moves its folding c
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 6182b0e ("Wake bench with gmin beside its
-node shunt, converging at every crossing; ...") on 2026-12-25: `signoff run
-signoff/livbessel.toml`, and `signoff run signoff/sec_hq.toml` for pm_core. The HQ biquad is
+Figures from the clean-clone `.ci/run` of commit ff91b97 ("Trim procedure names its
+integration method, as it did before Gear") on 2026-12-25: `signoff run
+signoff/livbessel.toml`, and `signoff run signoff/sec_hq.toml` for pm_core. The run before
+it, on commit 6182b0e with the same circuits and benches, gave the same figures. The HQ biquad is
 its extracted layout in every row; the other blocks are schematics. Full figures are in
 `doc/design_notes.md`.
 
@@ -158,20 +159,21 @@ itself; the trim procedure reports the CPU time of itself and its ngspice proces
 
 | bench | runs in CI | simulated | minutes each |
 |---|---|---|---|
-| pytest (design, measurement and trim tests) | 1 | | 0.3 |
+| pytest (design, measurement and trim tests) | 1 | | 0.2 |
 | drawn core: layout, DRC, LVS, extraction, pm_core | 1, three corners | AC | 0.5 in all (earlier) |
 | pm, startup | 3 each | AC; bias alone for 0.2 ms | 0.4; 0.05 (earlier; they print no total) |
-| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.97 to 1.08; 0.24 to 0.30 |
-| power | 1 | 2 ms | 4.2 |
-| step | 3 | 11.5 ms, co-simulated | 12.0 to 12.9 (first cut 25 alone) |
-| sine | 1 | 18 ms, co-simulated | 11.6 (first cut 34) |
-| trimdac | 9 | 12 ms of the bilinear section | 4.4 to 5.3 (first cut 18) |
-| trim | 9 | about 47 ms in 9 transients, trapezoidal, en high from the start | 23.4 to 27.3 CPU (first cut about 95) |
+| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.89 at tt (0.87 to 1.15); 0.19 at tt (0.16 to 0.19) |
+| power | 1 | 2 ms | 3.0 at tt |
+| step | 3 | 11.5 ms, co-simulated | 12.0 at tt (10.6 to 12.5; first cut 25 alone) |
+| sine | 1 | 18 ms, co-simulated | 10.0 at tt (first cut 34) |
+| trimdac | 9 | 12 ms of the bilinear section | 4.7 to 5.2 at tt, 4.4 to 5.2 over the nine (first cut 18) |
+| trim | 9 | about 47 ms in 9 transients, trapezoidal, en high from the start | 23.9 to 24.5 CPU at tt, 23.6 to 26.8 over the nine (first cut about 95) |
 | seqreset, faults | 1 | Icarus; startup again at three corners, LVS of the faulty core | under 1 |
 
-The run took 50.6 minutes of wall time (its spec group 49.6). The simulations that report a
-figure add up to 325 minutes (trim 224.7, trimdac 43.1, step 37.3, sine 11.6, power 4.2,
-wake 3.0, pdown 0.8), against 381 in the run before this change (trim 289 with Gear) and 513
-with the previous DAC, inside the 360 planned. Five of the nine trim draws took more than
-the 25 CPU minutes aimed at (27.3 the most). The step bench is 1.9 times faster than the
-first cut's netlists, not the three times aimed at (design notes, Simulation cost).
+The run took 48.6 minutes of wall time (its spec group 47.7). The simulations that report a
+figure add up to 318 minutes (trim 223.6, trimdac 42.6, step 35.2, sine 10.0, power 3.0,
+wake 2.9, pdown 0.5), against 381 in the run before the trim change (trim 289 with Gear)
+and 513 with the previous DAC, inside the 360 planned. Three of the nine trim draws took
+more than the 25 CPU minutes aimed at (26.8 the most); the run on 6182b0e had five over
+(27.3 the most). The step bench is 1.9 times faster than the first cut's netlists, not the
+three times aimed at (design notes, Simulation cost).
