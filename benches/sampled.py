@@ -12,6 +12,8 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
 CLOCK_DELAY = 18.75e-6     # first rising edge of the bench clock
 PERIOD = 25e-6
 SAMPLE_LEAD = 0.25e-6      # read this long before the rising edge that ends ph2
@@ -21,6 +23,7 @@ STEP_SIZE = 0.1
 STEP_WINDOW = (3.5e-3, 11.5e-3)
 SETTLED_FROM = 10.5e-3
 FULL_STEP_SIZE = 0.8
+AGREE_SPAN = 8e-3          # model against transistors from the step to this long after it
 
 SINE_FREQUENCY = 160.0
 SINE_AMPLITUDE = 0.4
@@ -111,6 +114,39 @@ def step_figures(data, outputs, size=STEP_SIZE):
     for label, name in outputs.items():
         figures[f"swing_{label}_mv"] = 1e3 * float(np.max(np.abs(samples(data, name, span) - vcm)))
     return figures
+
+
+def step_agreement(data, model_step, folder=None):
+    """Largest difference between the transistors' and the model's baseline-referred step
+    response, read at the end of every ph2 up to AGREE_SPAN after the step (% of the step).
+    Both responses go to agreement.csv in folder, for the datasheet."""
+    times = sample_times(STEP_TIME - 2 * PERIOD, STEP_TIME + AGREE_SPAN)
+    out = samples(data, "v(out)", times) - samples(data, "v(vcm)", times)
+    before = times < STEP_TIME
+    if not before.any() or before.all():
+        raise MeasureError("no sample before or after the step")
+    response = out[~before] - out[before][-1]
+    model = np.asarray(model_step(len(response)), dtype=float)
+    if model.shape != response.shape or not np.all(np.isfinite(model)):
+        raise MeasureError("the model gave no step response of the right length")
+    if folder is not None:
+        lines = ["time_after_step_ms,transistors_mv,model_mv"]
+        lines += [f"{1e3 * (t - STEP_TIME):.5f},{1e3 * r:.5f},{1e3 * m:.5f}"
+                  for t, r, m in zip(times[~before], response, model)]
+        (pathlib.Path(folder) / "agreement.csv").write_text("\n".join(lines) + "\n")
+    return 100 * float(np.max(np.abs(response - model))) / STEP_SIZE
+
+
+def model_step_at(folder):
+    """The model's response to a STEP_SIZE step at this run's corner, by period."""
+    from model import blocks, cascade, corner, netlist
+
+    try:
+        circuit, params, _ = corner.from_deck_run(folder, "livbessel_cosim")
+        period_map = circuit.period(params)
+    except (blocks.BlockError, netlist.NetlistError, cascade.ModelError, OSError) as error:
+        raise MeasureError(f"model: {error}") from None
+    return lambda periods: cascade.step_response(circuit, period_map, periods, STEP_SIZE)
 
 
 def sine_amplitude(times, values, frequency):
@@ -224,6 +260,7 @@ def main(argv):
                  "lq1_v1": "v(xdut.xlq1.v1)"}
         if kind == "step":
             figures = step_figures(data, {**sections, **inner})
+            figures["agree_pct"] = step_agreement(data, model_step_at(folder), folder)
         elif kind == "fullstep":
             figures = step_figures(data, {**sections, **inner}, FULL_STEP_SIZE)
         elif kind == "sine":

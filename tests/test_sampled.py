@@ -76,6 +76,52 @@ def test_step_the_wrong_way_fails(tmp_path):
         sampled.step_figures(sampled.read_wrdata(tmp_path / "step.dat"), {})
 
 
+def first_order_step(periods):
+    return 0.1 * (1 - np.exp(-(np.arange(periods) + 1) * sampled.PERIOD / 0.6e-3))
+
+
+def staircase_step(tmp_path, error_at=None, error=0.0):
+    """A step at STEP_TIME that follows first_order_step at the end of every ph2."""
+    time = np.sort(np.concatenate([np.linspace(0, sampled.STEP_TIME + 9e-3, 30000),
+                                   sampled.sample_times(0, sampled.STEP_TIME + 9e-3)]))
+    after = np.ceil((time + sampled.SAMPLE_LEAD - sampled.CLOCK_DELAY) / sampled.PERIOD
+                     - (sampled.STEP_TIME - sampled.CLOCK_DELAY) / sampled.PERIOD).astype(int)
+    levels = np.concatenate([[0.0], first_order_step(400)])
+    held = levels[np.clip(after, 0, 400)]
+    if error_at is not None:
+        held = held + np.where(after == error_at, error, 0.0)
+    vcm = np.full_like(time, 0.9)
+    write_table(tmp_path / "step.dat", {"time": time, "v(out)": vcm + 0.003 + held, "v(vcm)": vcm})
+    return sampled.read_wrdata(tmp_path / "step.dat")
+
+
+def test_agreement_is_zero_for_the_same_response(tmp_path):
+    data = staircase_step(tmp_path)
+    assert sampled.step_agreement(data, first_order_step) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("error", [2e-3, -3e-3])
+def test_agreement_finds_one_sample_off(tmp_path, error):
+    data = staircase_step(tmp_path, error_at=37, error=error)
+    assert sampled.step_agreement(data, first_order_step) == pytest.approx(
+        100 * abs(error) / 0.1, rel=1e-3)
+
+
+def test_agreement_catches_a_model_one_period_late(tmp_path):
+    data = staircase_step(tmp_path)
+    late = lambda periods: np.concatenate([[0.0], first_order_step(periods - 1)])  # noqa: E731
+    expected = 100 * first_order_step(1)[0] / 0.1
+    assert sampled.step_agreement(data, late) == pytest.approx(expected, rel=1e-3)
+
+
+def test_agreement_fails_on_a_short_or_broken_model(tmp_path):
+    data = staircase_step(tmp_path)
+    with pytest.raises(sampled.MeasureError):
+        sampled.step_agreement(data, lambda periods: first_order_step(periods - 5))
+    with pytest.raises(sampled.MeasureError):
+        sampled.step_agreement(data, lambda periods: np.full(periods, np.nan))
+
+
 # TRIM DAC
 
 def ideal_levels(step, offset=0.0):
