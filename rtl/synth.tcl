@@ -2,6 +2,9 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out build/seq
+if {[info exists ::env(SEQ_DIR)]} {
+    set out $::env(SEQ_DIR)
+}
 
 # READ
 read_liberty -lib $liberty
