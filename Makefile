@@ -79,3 +79,9 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/plot.py
+
+# DATASHEET PLOTS
+.PHONY: plots
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/livbessel/spec --label "$(LABEL)"
