@@ -544,6 +544,66 @@ nine draws at 27 C (reach in mV, largest step in mV):
   its operating point) in the next drawing of the core. A trimdac draw now costs 272 to
   304 CPU s with nine draws sharing 8 cores.
 
+## Model of errors and noise
+
+The model (`model/`) solves the charge equations of the whole cascade at the end of each
+phase. The switches of that phase join nodes into groups, and each group is held (vcm, the
+filter input, an OTA output) or isolated, keeping the charge that its plates carried at the
+end of the phase before. An OTA output obeys v_out = A (v_os - v_neg), and one that has
+not settled keeps exp(-t 2 pi f_u beta) of its last step. Capacitors and switches are read
+from the netlist that the bench simulates, so the extracted core enters with every coupling
+capacitor between its signal nodes, and the schematic sections with their estimated loads.
+Nodes that are neither switched nor an OTA input or output (bias lines, folding nodes, phase
+lines) count as AC ground. The block simulations at the same corner give the MIM unit, the
+kit's mismatch coefficient (sw_mm_cmim, 0.0047, so 0.091% a unit at tt), and every OTA's
+gain, unity-gain frequency, input capacitance and offset under its section load in each
+phase, with the output OTA's offset at codes 0, 16 and 31. Figures below are from
+`signoff sim signoff/livbessel.toml model` at each corner on this tree.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain at 160 Hz (dB) | -2.884 | -2.892 | -2.875 |
+| least attenuation, nominal / worst of 1,000 draws (dB) | 61.28 / 61.17 | 61.32 / 61.21 | 61.23 / 61.12 |
+| group-delay deviation, nominal / worst of 1,000 draws (%) | 0.50 / 0.57 | 0.48 / 0.56 | 0.52 / 0.60 |
+| noise to 160 Hz, OTA and kT/C (uVrms, estimate) | 38 and 66 | 35 and 56 | 44 and 78 |
+| trim step (mV) | 1.107 | 1.066 | 1.147 |
+| least OTA gain (dB), least unity-gain frequency (kHz) | 80.7, 357 | 81.9, 303 | 78.7, 447 |
+
+- With ideal OTAs and the rounded schematic capacitors the model gives -2.946 dB, 61.6 dB
+  and 0.369%, the figures of `filter/design.txt`; the tests also recover the poles and Q of
+  H(s) from real-valued capacitors to 1e-9.
+- The step from the rounded capacitors alone departs from the transistors by 0.87 to 1.16%
+  of the step (the CI step runs of ff91b97, read again by the new post script). The drawn
+  core's plate wiring lifts the HQ DC gain by about 0.06 dB (section Drawn high-Q core);
+  with the extracted capacitances and ideal OTAs the departure is 0.15 to 0.19%, and with
+  the OTA parameters 0.21 to 0.29%. The transistors' settled step sits 0.25% above the
+  model's at tt. The model leaves out the switches' junction and overlap capacitance, the
+  charge they inject and the OTAs' gain over the swing.
+- Mismatch moves little: the worst of 1,000 draws lies within 0.11 dB and 0.08 points of
+  the nominal, because the smallest capacitor is two units. Each capacitor of n units is
+  drawn as n units, with a spread of sqrt(n) units.
+- The first unit-capacitance deck indexed a scalar in ngspice, which stops the bench with
+  an error; the model fails on any ngspice error or any block figure that is missing,
+  `failed`, not finite or unparsable.
+
+## Sequencer bench and flow
+
+- The self-checking bench (`tests/seq/seq_bench.sv`) compares the RTL and the Yosys gate
+  netlist, synthesised in the bench's own folder, with a reference model that counts the
+  rising edges seen with en high. It checks the outputs 10 ns after every clk or en edge
+  and counts every output change, so a glitch of any width is a failure. Directed cases and
+  300 random pulses (seed fixed in the bench) give 4,841 checks and no failure on either
+  netlist. En edges stay at least 2 ns from a clock edge, beyond the kit models' unit delay.
+  Mutants tried once and not kept: the gate without its latch (639 failures), a one-stage
+  synchroniser (856), the latch open in the wrong phase (639) and the hold chain without its
+  asynchronous reset (481).
+- The stock flow's grid needs about 29 um of core for its met4 and met5 straps (PDN-0185),
+  so the die is 50 um square although the sequencer is nine cells.
+- The kit has no Liberty at 1.62 or 1.98 V. The slow corner is ss_100C_1v60 and the fast
+  one ff_n40C_1v95, whose hold slack is slightly optimistic against 1.98 V. En only reaches
+  the asynchronous resets, so its removal check is cut in the SDC and its recovery kept.
+- The flow's SPEF has one nominal extraction corner, read at both Liberty corners.
+
 ## Tools
 
 - A comment after `*` on a device line is not a comment to ngspice. Inline comments use `$`.
