@@ -31,7 +31,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - Four OTA offsets reach the output with a gain near 2, 14 mV at 3 sigma before charge injection.
      - serious
      - OTA input offset at most 0.75 mV (1 sigma).
-     - ``trim`` bench in CI on nine draws (trimmed_offset); ``otaoff`` design bench (0.78 mV, 1 sigma, 20 draws at tt). The model's block simulation of the offset is not yet run.
+     - ``trim`` bench in CI on nine draws (trimmed_offset); ``otaoff`` design bench (0.78 mV, 1 sigma, 20 draws at tt); ``model`` bench in CI, which simulates every OTA's offset under its section load at each corner and adds them at the output with the trim term (0.53 to 0.56 mV at code 16, without mismatch or charge injection).
    * - 4
      - The high-Q section first overshoots 13% and reaches 1.6 times full scale.
      - serious
@@ -51,12 +51,12 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - A bench that starts with en high leaves the sequencer in an unknown state.
      - serious
      - Every whole-circuit bench holds en low until vdd and vcm have settled; asynchronous reset from en.
-     - ``wake`` and ``step`` benches; ``seqreset`` (Icarus reset test).
+     - ``wake`` and ``step`` benches; ``seqreset`` (Icarus reset test); ``seqbench``, the self-checking bench with en pulses shorter than a clock period and edges 2 and 5 ns from clock edges, on the RTL and the gate netlist.
    * - 8
      - The step comparison had no defined baseline, instants or trim code.
      - serious
-     - Baseline at the last end of ph2 before the step, step at 6 ms inside ph1, readings at the end of every ph2, code 16.
-     - ``step`` bench (step_gain). The model comparison (model_agreement) is not yet run because the model is not built.
+     - Baseline at the last end of ph2 before the step, step inside ph1 (at 3.494 ms since finding 16), readings at the end of every ph2 for 8 ms, code 16.
+     - ``step`` bench (step_gain, and model_agreement against the model at the same corner: 0.21 to 0.29% of the step in the clean-clone run of commit 855e8b5).
    * - 9
      - Sequencer leakage takes 55 to 100 nA of the 200 nA power-down budget.
      - serious
@@ -95,18 +95,18 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
    * - m3
      - The step bench needs a settled baseline and an 8 ms window.
      - minor
-     - 14 ms run, step at 6 ms.
+     - 14 ms run, step at 6 ms; later 11.5 ms with the step at 3.494 ms, where the output sat within 55 uV of its later level.
      - ``step`` bench.
    * - m4
      - Area left out the dummy units and the input pairs.
      - minor
      - Included in the estimate.
-     - The drawn core is 64,966 um2 (``signoff run signoff/sec_hq.toml``); the rest is not drawn yet.
+     - The drawn core is 64,966 um2 (``signoff run signoff/sec_hq.toml``); the rest is an estimate in the datasheet, about 0.23 mm2 before top-level routing at the drawn core's unit pitch.
    * - m5
      - The plain MIM model's mismatch differs from the combined models'.
      - minor
      - The model reads the combined models' coefficient.
-     - Not yet run: the model is not built.
+     - ``model`` bench in CI: a block simulation reads sw_mm_cmim (0.0047) from the models in the signoff header at each corner and draws every unit with it, 1,000 draws; ``tests/test_model.py`` checks the spread of the draws.
    * - m6
      - OTA supply rejection was not budgeted.
      - minor
@@ -126,7 +126,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - The trim step follows absolute temperature (+19% and -16%), so a near full-scale correction of an offset that holds still leaves about 2.2 mV at 85 C.
      - serious
      - The DAC reference adds Vbe over a res_high_po resistor to copies of the reference unit, so the step holds still over temperature. The random OTA offset holds still too (``otaoff``: 0.794, 0.780, 0.776 mV at -20, 27, 85 C).
-     - ``trimref`` design bench (reference over gm within +1.5% of its 27 C value at every corner); ``trimdac`` at tt over temperature (mean step +0.3% and +1.5%); ``trim`` bench in CI on nine draws (trimmed_offset 0.145 to 0.605 mV in the clean-clone run of commit 6182b0e); ``trim15`` design case (make trim-offset-case). Supply term: ``offset`` bench started at each supply, -0.71 and +0.04 mV after a trim at 1.8 V, not changed in this cut.
+     - ``trimref`` design bench (reference over gm within +1.5% of its 27 C value at every corner); ``trimdac`` at tt over temperature (mean step +0.3% and +1.5%); ``trim`` bench in CI on nine draws (trimmed_offset 0.145 to 0.605 mV in the clean-clone runs of commits 6182b0e and 855e8b5); ``trim15`` design case (make trim-offset-case). Supply term: ``offset`` bench started at each supply, -0.71 and +0.04 mV after a trim at 1.8 V, not changed in this cut.
    * - 15
      - Units of 96 um2 match to 0.32 to 0.45%, so the DAC uses its whole step window.
      - serious
@@ -136,7 +136,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - A trim draw costs about 95 CPU minutes and a trimdac draw about 20, so the trim rows cannot run in CI.
      - serious
      - The sequencer RTL co-simulated through d_cosim in transients over 2 ms, the trapezoidal rule only where it moves no figure by a tenth of its margin, a fresh transient for each trim check point, a fitted trimdac schedule, the DAC as one stack a bit (421 transistors in the whole circuit instead of 790), the step applied at 3.5 ms instead of 6 ms, and every trim transient started with en already high, so the bias starts at the operating point and the trapezoidal rule runs without the stops that the bias start-up caused at 85 C.
-     - CPU per bench in the README (325 minutes of simulation and 50.6 minutes of wall time in the clean-clone run of commit 6182b0e); every locked row in CI. The trim procedure also showed that supply steps inside one transient ring the filter for more than 4 ms, which was the source of the first cut's 1.0 to 1.8 mV residuals at 1.98 V.
+     - CPU per bench in the README (312 minutes of simulation and 50.3 minutes of wall time in the clean-clone run of commit 855e8b5, with the model, the sequencer bench and the flow); every locked row in CI. The trim procedure also showed that supply steps inside one transient ring the filter for more than 4 ms, which was the source of the first cut's 1.0 to 1.8 mV residuals at 1.98 V.
    * - m7
      - The phase margin was 63.2 deg at ff_hot with estimated wiring only.
      - minor

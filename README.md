@@ -11,7 +11,10 @@ the kit's devices, except the four sections, which `filter/design.py` types out 
 rounded capacitor ratios, and the sequencer, which Yosys synthesises to
 sky130_fd_sc_hd cells. The high-Q biquad is drawn in Magic (`layout/sec_hq.tcl`) and its
 extracted netlist (capacitance only) replaces its schematic in every bench. The other
-blocks are schematics with estimated wire and bottom-plate loads.
+blocks are schematics with estimated wire and bottom-plate loads. A Python model of the
+cascade (`model/`) carries the rows that need long records or many mismatch draws, with
+its capacitors read from the simulated netlists and its OTA parameters from block
+simulations at the same corner. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -42,6 +45,9 @@ damped integrator whose OTA drives the pin, and the trim DAC moves its folding c
 | top | `cells/livbessel.spice` | the four sections, bias, clock generator, sequencer (kit cells) and DAC |
 | top, co-simulated | `cells/livbessel_cosim.spice` | the same with the sequencer RTL in Icarus through d_cosim (`rtl/livbessel_seq_cosim.spice`) |
 | sequencer | `rtl/livbessel_seq.sv` | enable synchroniser, reset hold, clock gate |
+| sequencer bench | `tests/seq/seq_bench.sv` | self-checking Icarus bench around a reference model, on the RTL and the Yosys gate netlist |
+| sequencer flow | `flow/` | the kit's stock OpenROAD flow (sky130hd), slow and fast corners, 5% derate; its `make lvs` is left out because it fails as installed |
+| model | `model/` | charge model of the cascade: H(z), group delay, step, offset and noise with finite OTA gain and settling |
 
 ## Ports
 
@@ -57,15 +63,20 @@ damped integrator whose OTA drives the pin, and the trim DAC moves its folding c
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit ff91b97 ("Trim procedure names its
-integration method, as it did before Gear") on 2026-12-25: `signoff run
-signoff/livbessel.toml`, and `signoff run signoff/sec_hq.toml` for pm_core. The run before
-it, on commit 6182b0e with the same circuits and benches, gave the same figures. The HQ biquad is
-its extracted layout in every row; the other blocks are schematics. Full figures are in
-`doc/design_notes.md`.
+Figures from the clean-clone `.ci/run` of commit 855e8b5 ("Model, sequencer bench and
+flow benches and faults in the sign-off configuration; design notes") on 2026-12-25:
+`signoff run signoff/livbessel.toml`, and `signoff run signoff/sec_hq.toml` for pm_core.
+The HQ biquad is its extracted layout in every row; the other blocks are schematics. The
+datasheet, `doc/datasheet.md`, gives every row with its source and the plots; fuller
+figures are in `doc/design_notes.md`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
+| gain_160hz | -3.6 to -2.4 dB | -2.884, -2.892, -2.875 | tt, ss_cold, ff_hot | `model` |
+| stopband_attenuation | at least 55 dB | 61.16, 61.20, 61.11 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
+| group_delay_flatness | at most 2% | 0.575, 0.557, 0.597 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
+| output_noise (stretch, estimate) | at most 400 uVrms | 76.3, 66.1, 90.2 | tt, ss_cold, ff_hot | `model` |
+| model_agreement | at most 3% | 0.254, 0.209, 0.287 | tt, ss_cold, ff_hot | `step` and the model |
 | pm_lowq2_1 | at least 60 deg | 67.08, 69.67, 64.05 | tt, ss_cold, ff_hot | `pm` |
 | pm_lowq2_2 | at least 60 deg | 89.94, 93.87, 86.03 | tt, ss_cold, ff_hot | `pm` |
 | pm_highq_1 | at least 60 deg | 70.80, 72.77, 68.62 | tt, ss_cold, ff_hot | `pm`, extracted core |
@@ -81,26 +92,32 @@ its extracted layout in every row; the other blocks are schematics. Full figures
 | transistor_gain_160hz | -3.6 to -2.4 dB | -2.886 | tt | `sine`, extracted core |
 | trim_step | at most 1.2 mV | 1.067 to 1.197, nine draws | three corners at 27 C, three samples | `trimdac` |
 | trim_reach | at least 18 mV | 16.84 to 18.84, six of nine under (pending) | three corners at 27 C, three samples | `trimdac` |
-| trimmed_offset | at most 4 mV | 0.145 to 0.605, nine draws, codes 17, 18 and 21 | three corners, three samples | `trim` |
+| trimmed_offset | at most 4 mV | 0.145 to 0.605, nine draws | three corners, three samples | `trim` |
 | trimmed_offset_over_temperature (stretch) | at most 2 mV | 0.064 to 0.535, nine draws | three corners, three samples | `trim` |
+| sequencer_bench | 0 failures | 0 of 4,841 checks | RTL and gate netlist | `seqbench` |
 | sequencer_reset | 0 outputs | 0 | RTL and gate netlist | `seqreset` |
+| sequencer_route | 0 violations | 0 | routed in the stock flow | `seqflow` |
+| sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.568, 0.103 (hold) | ss_100C_1v60, ff_n40C_1v95 Liberty | `seqflow` |
 | pm_core (`signoff/sec_hq.toml`) | at least 60 deg | 70.80, 72.77, 68.62 (pending, held to the schematic, see below) | tt, ss_cold, ff_hot | `pm_core` |
-| gain_160hz, stopband_attenuation, group_delay_flatness, output_noise, model_agreement | | not built (pending) | | the model |
-| sequencer_bench, sequencer_route, sequencer_slack_slow, sequencer_slack_fast | | not built (pending) | | |
 
-That run ended in SIGNOFF OPEN for both configurations: every row that failed is on the
-pending list. pm_core's figures are from that run of `signoff run signoff/sec_hq.toml`,
-which labels them schematic, since the bench's bias and load are schematics.
+That run ended in SIGNOFF OPEN for both configurations (24 of 25 spec items of
+`signoff/livbessel.toml`): every row that failed is on the pending list. The three planted
+faults of `signoff/livbessel.toml` (the start-up device's gate, a damping capacitor of LQ2
+one unit short, the reset hold one stage short) and the one of `signoff/sec_hq.toml` (a
+missing core unit) were all caught. pm_core's figures are from that run of `signoff run
+signoff/sec_hq.toml`, which labels them schematic, since the bench's bias and load are
+schematics.
 
 The drawn core is 64,966 um2 (`signoff run signoff/sec_hq.toml`, sec_hq.area_um2) and passes
 the kit's KLayout DRC, Magic's full DRC and LVS against `cells/sec_hq.spice`. Its own row,
 pm_core, is held to the schematic by signoff because its bench biases the core from the bias
 schematic and loads it with the next section's schematic, which are not drawn, so the row
-stays pending. The rest of the macro is not drawn, so its area is the plan's estimate of
-about 0.068 mm2 before routing, which assumed a 6.2 um unit pitch; the drawn core reaches
-about 10.5 um by 6.6 um a unit. The rounded capacitor design (`filter/design.txt`) gives
--2.946 dB at 160 Hz, 61.6 dB of least stopband attenuation from 640 Hz to 20 kHz and 0.37%
-group-delay deviation to 160 Hz with ideal amplifiers and no mismatch.
+stays pending. The rest of the macro is not drawn. Its area is estimated in the datasheet
+at about 0.23 mm2 before top-level routing, from the drawn core's area per unit, since the
+drawn core reaches about 10.5 um by 6.6 um a unit against the 6.2 um that the plan assumed.
+The rounded capacitor design (`filter/design.txt`) gives -2.946 dB at 160 Hz, 61.6 dB of
+least stopband attenuation from 640 Hz to 20 kHz and 0.37% group-delay deviation to 160 Hz
+with ideal amplifiers and no mismatch; the model reproduces those figures with ideal OTAs.
 
 ## Sign-off
 
@@ -112,8 +129,9 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 `signoff/pending`, which CI prints.
 
 Other tools, all on the machine: ngspice 45 with libngspice, Yosys, Icarus Verilog, Magic,
-Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest
-(installed by `.ci/run`).
+Netgen, KLayout, OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with numpy and pytest (installed by `.ci/run`). The datasheet plots
+need matplotlib, which CI does not install.
 
 ## Benches and tops
 
@@ -125,8 +143,10 @@ Netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pyte
 | trim | `livbessel_cosim` | RTL in Icarus, one ngspice process a transient, en high from the start | trapezoidal, `xtrtol=12` |
 | trimdac | bilinear section alone | reset from the bench | Gear |
 
-Co-simulation is used only in transients longer than 2 ms. wake, pm and the trim
+Co-simulation is used only in transients longer than 2 ms. wake, pm, model and the trim
 procedure are command benches, because they read the drawn core from the signoff netlist.
+The step bench's post script runs the model at the step's own corner from the deck that
+signoff wrote (`run.sp` and `cells.spice`), with its own block simulations.
 
 ## Commands
 
@@ -147,7 +167,8 @@ Design benches, outside CI: `make tgate-bench`, `make clkgen-bench`, `make offse
 `make ota-offset-bench`, `make trimref-bench`, `make fullstep-bench`, the trim case with
 the input held 15 mV above vcm (`make trim-offset-case`) and the crossings of the supply,
 temperature and passive ranges (`make crossings`). `make layout-png` redraws
-`doc/sec_hq.png`.
+`doc/sec_hq.png`, and `make plots LABEL="..."` redraws the datasheet plots from the run
+folders under `build/signoff/livbessel/spec`.
 
 ## CI time
 
@@ -159,21 +180,22 @@ itself; the trim procedure reports the CPU time of itself and its ngspice proces
 
 | bench | runs in CI | simulated | minutes each |
 |---|---|---|---|
-| pytest (design, measurement and trim tests) | 1 | | 0.2 |
+| pytest (design, model, measurement, sequencer and trim tests) | 1 | | 0.3 |
 | drawn core: layout, DRC, LVS, extraction, pm_core | 1, three corners | AC | 0.5 in all (earlier) |
 | pm, startup | 3 each | AC; bias alone for 0.2 ms | 0.4; 0.05 (earlier; they print no total) |
-| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.89 at tt (0.87 to 1.15); 0.19 at tt (0.16 to 0.19) |
-| power | 1 | 2 ms | 3.0 at tt |
-| step | 3 | 11.5 ms, co-simulated | 12.0 at tt (10.6 to 12.5; first cut 25 alone) |
-| sine | 1 | 18 ms, co-simulated | 10.0 at tt (first cut 34) |
-| trimdac | 9 | 12 ms of the bilinear section | 4.7 to 5.2 at tt, 4.4 to 5.2 over the nine (first cut 18) |
-| trim | 9 | about 47 ms in 9 transients, trapezoidal, en high from the start | 23.9 to 24.5 CPU at tt, 23.6 to 26.8 over the nine (first cut about 95) |
-| seqreset, faults | 1 | Icarus; startup again at three corners, LVS of the faulty core | under 1 |
+| model | 3 | block simulations (op, AC, noise) and 1,000 mismatch draws | 0.6 CPU at tt (outside CI, `signoff sim`; it prints no total) |
+| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.80 at tt (0.78 to 0.80); 0.18 at tt (0.18 to 0.20) |
+| power | 1 | 2 ms | 2.9 at tt |
+| step | 3 | 11.5 ms, co-simulated, then the model's block simulations | 11.9 at tt (11.1 to 12.6), and about 0.4 for the model (outside CI) |
+| sine | 1 | 18 ms, co-simulated | 10.8 at tt (first cut 34) |
+| trimdac | 9 | 12 ms of the bilinear section | 4.1 to 4.3 at tt, 4.1 to 5.3 over the nine (first cut 18) |
+| trim | 9 | about 47 ms in 9 transients, trapezoidal, en high from the start | 23.65 to 25.25 CPU at tt, 23.27 to 26.84 over the nine (first cut about 95) |
+| seqflow | 1 | stock OpenROAD flow and two timing runs | 1.5 CPU (outside CI, `/usr/bin/time`) |
+| seqbench, seqreset, faults | 1 | Icarus; startup and model again at three corners, the sequencer bench, LVS of the faulty core | under 1 each |
 
-The run took 48.6 minutes of wall time (its spec group 47.7). The simulations that report a
-figure add up to 318 minutes (trim 223.6, trimdac 42.6, step 35.2, sine 10.0, power 3.0,
-wake 2.9, pdown 0.5), against 381 in the run before the trim change (trim 289 with Gear)
-and 513 with the previous DAC, inside the 360 planned. Three of the nine trim draws took
-more than the 25 CPU minutes aimed at (26.8 the most); the run on 6182b0e had five over
-(27.3 the most). The step bench is 1.9 times faster than the first cut's netlists, not the
-three times aimed at (design notes, Simulation cost).
+The run took 50.3 minutes of wall time (its spec group 48.5). The simulations that report a
+figure add up to 312 minutes (trim 218.6, trimdac 41.2, step 35.6, sine 10.8, power 2.9,
+wake 2.4, pdown 0.6); with the model, the flow, the AC benches and the faults the estimate is about 320,
+inside the 360 planned. One of the nine trim draws took more than the 25 CPU minutes aimed
+at (26.8, ff_hot sample 1) and another 25.3. The step bench is 1.9 times faster than the
+first cut's netlists, not the three times aimed at (design notes, Simulation cost).
