@@ -67,7 +67,7 @@ Figures from the clean-clone `.ci/run` of commit 855e8b5 ("Model, sequencer benc
 flow benches and faults in the sign-off configuration; design notes") on 2026-12-25:
 `signoff run signoff/livbessel.toml`, and `signoff run signoff/sec_hq.toml` for pm_core.
 The HQ biquad is its extracted layout in every row; the other blocks are schematics. The
-datasheet, `doc/datasheet.md`, gives every row with its source and the plots; fuller
+datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its source and the plots; fuller
 figures are in `doc/design_notes.md`.
 
 | row | limit | figure | corner | run |

@@ -126,4 +126,4 @@ the run named above, and each names its run in its footer.
 | ![group delay](group_delay.png) | model group delay at the three corners, with the 2% band to 160 Hz |
 | ![step](step.png) | 100 mV step of the transistor circuit (markers) and the model (lines), and their difference |
 | ![trim](trim.png) | settled output against trim code, nine draws (trimdac bench, bilinear section) |
-| ![core](sec_hq.png) | the drawn high-Q core (`make layout-png`) |
+| ![core](sec_hq.png) | the drawn high-Q core, drawn by `layout/plot.py` (`make layout-png`) from the layout that `layout/sec_hq.tcl` writes, the same script on this commit as in the run |

@@ -557,8 +557,9 @@ Nodes that are neither switched nor an OTA input or output (bias lines, folding 
 lines) count as AC ground. The block simulations at the same corner give the MIM unit, the
 kit's mismatch coefficient (sw_mm_cmim, 0.0047, so 0.091% a unit at tt), and every OTA's
 gain, unity-gain frequency, input capacitance and offset under its section load in each
-phase, with the output OTA's offset at codes 0, 16 and 31. Figures below are from
-`signoff sim signoff/livbessel.toml model` at each corner on this tree.
+phase, with the output OTA's offset at codes 0, 16 and 31. Figures below are from the
+clean-clone `.ci/run` of commit 855e8b5, which gave the same figures as `signoff sim
+signoff/livbessel.toml model` before it.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -576,7 +577,7 @@ phase, with the output OTA's offset at codes 0, 16 and 31. Figures below are fro
   of the step (the CI step runs of ff91b97, read again by the new post script). The drawn
   core's plate wiring lifts the HQ DC gain by about 0.06 dB (section Drawn high-Q core);
   with the extracted capacitances and ideal OTAs the departure is 0.15 to 0.19%, and with
-  the OTA parameters 0.21 to 0.29%. The transistors' settled step sits 0.25% above the
+  the OTA parameters 0.21 to 0.29% (model_agreement, the same in the run of 855e8b5). The transistors' settled step sits 0.25% above the
   model's at tt. The model leaves out the switches' junction and overlap capacitance, the
   charge they inject and the OTAs' gain over the swing.
 - Mismatch moves little: the worst of 1,000 draws lies within 0.11 dB and 0.08 points of
