@@ -93,9 +93,11 @@ draws.
 The model draws every MIM unit with the kit's coefficient of 0.0047 per square root of
 square micrometre (0.091% a unit at tt), 1,000 draws with a fixed seed at each corner, so a
 one-sided 3 sigma tail has about 1.4 draws in it. The noise figure is an estimate, because
-ngspice has no periodic noise analysis: each OTA's input noise from `.noise`, with its white
-floor folded by the sampling, plus kT/C of the switched capacitors twice a period, both
-through the model's transfer to the output.
+ngspice has no periodic noise analysis. The input noise of one OTA from `.noise`, with its
+own bias and the output OTA's load, stands for all seven, which are alike. Its white floor
+is folded into the band by the sampling at each OTA's own bandwidth. kT/C of the switched
+capacitors, sampled twice a period, is added, and both reach the output through the
+model's transfer.
 
 Other model figures at tt, ss_cold and ff_hot: trim step 1.107, 1.066 and 1.147 mV; the
 least OTA gain 80.7, 81.9 and 78.7 dB; the least OTA unity-gain frequency under its section

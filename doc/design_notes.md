@@ -583,6 +583,9 @@ signoff/livbessel.toml model` before it.
 - Mismatch moves little: the worst of 1,000 draws lies within 0.11 dB and 0.08 points of
   the nominal, because the smallest capacitor is two units. Each capacitor of n units is
   drawn as n units, with a spread of sqrt(n) units.
+- The noise estimate runs `.noise` on one OTA with its own bias and the output OTA's load,
+  and applies that input noise to all seven. Bias-line noise shared by the OTAs is taken
+  as uncorrelated between them.
 - The first unit-capacitance deck indexed a scalar in ngspice, which stops the bench with
   an error; the model fails on any ngspice error or any block figure that is missing,
   `failed`, not finite or unparsable.
