@@ -197,5 +197,9 @@ The run took 50.3 minutes of wall time (its spec group 48.5). The simulations th
 figure add up to 312 minutes (trim 218.6, trimdac 41.2, step 35.6, sine 10.8, power 2.9,
 wake 2.4, pdown 0.6); with the model, the flow, the AC benches and the faults the estimate is about 320,
 inside the 360 planned. One of the nine trim draws took more than the 25 CPU minutes aimed
-at (26.8, ff_hot sample 1) and another 25.3. The step bench is 1.9 times faster than the
+at (26.8, ff_hot sample 1) and another 25.3. A second clean-clone run, on commit 5570c90
+("Noise estimate described as run", documents only since 855e8b5), gave the same figures
+in every row of both configurations, rc 0, in 50.9 minutes of wall time, with 303 minutes
+of reporting simulations (trim 213.1, trimdac 38.1, step 33.5, sine 10.7, power 3.7, wake
+3.3, pdown 0.8) and two trim draws over 25 minutes (25.0 and 25.4). The step bench is 1.9 times faster than the
 first cut's netlists, not the three times aimed at (design notes, Simulation cost).

@@ -580,6 +580,9 @@ signoff/livbessel.toml model` before it.
   the OTA parameters 0.21 to 0.29% (model_agreement, the same in the run of 855e8b5). The transistors' settled step sits 0.25% above the
   model's at tt. The model leaves out the switches' junction and overlap capacitance, the
   charge they inject and the OTAs' gain over the swing.
+- The model's trim step at tt, 1.107 mV without mismatch, lies among the trimdac bench's
+  mean steps at tt (1.089 to 1.147 mV on three draws, run of 855e8b5). The model's offset at
+  code 16 (0.53 to 0.56 mV) holds only the OTAs' systematic offset and the DAC's half step.
 - Mismatch moves little: the worst of 1,000 draws lies within 0.11 dB and 0.08 points of
   the nominal, because the smallest capacitor is two units. Each capacitor of n units is
   drawn as n units, with a spread of sqrt(n) units.
