@@ -96,14 +96,21 @@ def samples(data, name, times):
 
 # FIGURES
 
-def step_figures(data, outputs, size=STEP_SIZE):
-    times = sample_times(STEP_TIME - 2 * PERIOD, STEP_WINDOW[1])
+def referred_step(data, stop):
+    """Sample instants after the step up to stop, the output there less the baseline (the
+    last sample before the step), and the baseline."""
+    times = sample_times(STEP_TIME - 2 * PERIOD, stop)
     out = samples(data, "v(out)", times) - samples(data, "v(vcm)", times)
     before = times < STEP_TIME
-    if not before.any():
-        raise MeasureError("no sample before the step")
+    if not before.any() or before.all():
+        raise MeasureError("no sample before or after the step")
     baseline = out[before][-1]
-    settled = out[times >= SETTLED_FROM].mean() - baseline
+    return times[~before], out[~before] - baseline, baseline
+
+
+def step_figures(data, outputs, size=STEP_SIZE):
+    times, response, baseline = referred_step(data, STEP_WINDOW[1])
+    settled = response[times >= SETTLED_FROM].mean()
     if settled <= 0:
         raise MeasureError(f"output moved {settled * 1e3:.3f} mV for a positive step")
     figures = {"gain_db": 20 * math.log10(settled / size),
@@ -120,19 +127,14 @@ def step_agreement(data, model_step, folder=None):
     """Largest difference between the transistors' and the model's baseline-referred step
     response, read at the end of every ph2 up to AGREE_SPAN after the step (% of the step).
     Both responses go to agreement.csv in folder, for the datasheet."""
-    times = sample_times(STEP_TIME - 2 * PERIOD, STEP_TIME + AGREE_SPAN)
-    out = samples(data, "v(out)", times) - samples(data, "v(vcm)", times)
-    before = times < STEP_TIME
-    if not before.any() or before.all():
-        raise MeasureError("no sample before or after the step")
-    response = out[~before] - out[before][-1]
+    times, response, _ = referred_step(data, STEP_TIME + AGREE_SPAN)
     model = np.asarray(model_step(len(response)), dtype=float)
     if model.shape != response.shape or not np.all(np.isfinite(model)):
         raise MeasureError("the model gave no step response of the right length")
     if folder is not None:
         lines = ["time_after_step_ms,transistors_mv,model_mv"]
         lines += [f"{1e3 * (t - STEP_TIME):.5f},{1e3 * r:.5f},{1e3 * m:.5f}"
-                  for t, r, m in zip(times[~before], response, model)]
+                  for t, r, m in zip(times, response, model)]
         (pathlib.Path(folder) / "agreement.csv").write_text("\n".join(lines) + "\n")
     return 100 * float(np.max(np.abs(response - model))) / STEP_SIZE
 
@@ -144,7 +146,8 @@ def model_step_at(folder):
     try:
         circuit, params, _ = corner.from_deck_run(folder, "livbessel_cosim")
         period_map = circuit.period(params)
-    except (blocks.BlockError, netlist.NetlistError, cascade.ModelError, OSError) as error:
+    except (blocks.BlockError, netlist.NetlistError, cascade.ModelError, OSError,
+            np.linalg.LinAlgError) as error:
         raise MeasureError(f"model: {error}") from None
     return lambda periods: cascade.step_response(circuit, period_map, periods, STEP_SIZE)
 
@@ -259,8 +262,11 @@ def main(argv):
         inner = {"lq2_v1": "v(xdut.xlq2.v1)", "hq_v1": "v(xdut.xhq.v1)",
                  "lq1_v1": "v(xdut.xlq1.v1)"}
         if kind == "step":
+            from model import blocks
+
             figures = step_figures(data, {**sections, **inner})
             figures["agree_pct"] = step_agreement(data, model_step_at(folder), folder)
+            figures["model_cpu_min"] = blocks.cpu_minutes()
         elif kind == "fullstep":
             figures = step_figures(data, {**sections, **inner}, FULL_STEP_SIZE)
         elif kind == "sine":

@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import shutil
 import signal
 import subprocess
@@ -175,6 +176,8 @@ def main():
     except BenchError as error:
         print(f"seqflow: {error}", file=sys.stderr)
         return 1
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_min"] = sum(u.ru_utime + u.ru_stime for u in usage) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -9,6 +9,7 @@ the open-loop gain. The output OTA carries the trim DAC, at the step's code and 
 import math
 import pathlib
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -61,6 +62,12 @@ def run_deck(workdir, name, text):
         if re.match(r"\s*error", line, re.I):
             raise BlockError(f"{name}: {line.strip()}")
     return log
+
+
+def cpu_minutes():
+    """CPU of this process and of the ngspice runs that it waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage) / 60
 
 
 def includes(header, netlists):

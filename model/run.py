@@ -17,9 +17,8 @@ SEED = 7
 F_GAIN = 160.0
 
 
-def write_curves(folder, cascade, params):
+def write_curves(folder, cascade, nominal):
     """Magnitude and group delay of the nominal cascade, for the datasheet's plots."""
-    nominal = cascade.period(params)
     freqs = np.unique(np.concatenate([np.geomspace(1.0, 20e3, 700), np.linspace(0.0, 200.0, 81)]))
     magnitude = 20 * np.log10(np.abs(cm.frequency_response(cascade, nominal, freqs)[0]))
     delay = cm.group_delay(cascade, nominal, freqs)[0]
@@ -41,8 +40,7 @@ def mismatch_figures(cascade, params, sigma_unit):
     }
 
 
-def figures(cascade, params, facts, temperature):
-    nominal = cascade.period(params)
+def figures(cascade, params, nominal, facts, temperature):
     result = {
         "gain160_db": float(cm.gain_db(cascade, nominal, F_GAIN)[0]),
         "dc_gain_db": float(cm.gain_db(cascade, nominal, 0.0)[0]),
@@ -86,12 +84,14 @@ def main():
         return 1
     try:
         cascade, params, facts = corner.build(header, [netlist_path], workdir, with_noise=True)
-        result = figures(cascade, params, facts, float(temperature))
-        write_curves(workdir, cascade, params)
+        nominal = cascade.period(params)
+        result = figures(cascade, params, nominal, facts, float(temperature))
+        write_curves(workdir, cascade, nominal)
     except (blocks.BlockError, netlist.NetlistError, cm.ModelError, OSError,
             np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    result["cpu_min"] = blocks.cpu_minutes()
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

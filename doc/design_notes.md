@@ -589,6 +589,9 @@ signoff/livbessel.toml model` before it.
 - The noise estimate runs `.noise` on one OTA with its own bias and the output OTA's load,
   and applies that input noise to all seven. Bias-line noise shared by the OTAs is taken
   as uncorrelated between them.
+- The step bench's first model run wrote its header beside the deck and named it by a
+  relative path, so ngspice, started in the block folder, could not find it. The block
+  decks now include absolute paths.
 - The first unit-capacitance deck indexed a scalar in ngspice, which stops the bench with
   an error; the model fails on any ngspice error or any block figure that is missing,
   `failed`, not finite or unparsable.
@@ -604,6 +607,9 @@ signoff/livbessel.toml model` before it.
   Mutants tried once and not kept: the gate without its latch (639 failures), a one-stage
   synchroniser (856), the latch open in the wrong phase (639) and the hold chain without its
   asynchronous reset (481).
+- With `cell = "livbessel_seq"` signoff refused the sequencer bench's figures, because the
+  bench never reads `$SIGNOFF_NETLIST`. The bench synthesises its own gate netlist from the
+  RTL in its run folder, so a patched RTL reaches it, and the key was dropped.
 - The stock flow's grid needs about 29 um of core for its met4 and met5 straps (PDN-0185),
   so the die is 50 um square although the sequencer is nine cells.
 - The kit has no Liberty at 1.62 or 1.98 V. The slow corner is ss_100C_1v60 and the fast
@@ -618,3 +624,6 @@ signoff/livbessel.toml model` before it.
   repeats its `save` with every breakpoint.
 - A command bench's `$SIGNOFF_NETLIST` holds only the cells named in its `cell` key, so
   the `pm` and `trim` benches name every leaf cell they use.
+- `signoff run CONFIG --only faults` first runs the whole specification on a clean copy,
+  trim draws included, so it cannot serve as a quick check of one fault. A fault is tried
+  by applying its patch to a copy and running its row's bench there with `signoff sim`.
