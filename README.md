@@ -172,34 +172,36 @@ folders under `build/signoff/livbessel/spec`.
 
 ## CI time
 
-Minutes a run on this 8-core machine, from the clean-clone run named under Results, with
-every bench sharing the cores. The ngspice benches report `rusage everything`, whose "Total
-elapsed time" is the run's own time and equals its CPU time only while it has a core to
-itself; the trim procedure reports the CPU time of itself and its ngspice processes
-(`getrusage`). Rows marked "earlier" are from earlier runs at tt.
+Minutes a run on this 8-core machine, from the last clean-clone `.ci/run`, on commit be5d8f9
+("One baseline-referred step for both step figures, ...") on 2026-12-25, with every bench
+sharing the cores. Its figures equal those of the run named under Results in every row of
+both configurations. The ngspice benches report `rusage everything`, whose "Total elapsed
+time" is the run's own time and equals its CPU time only while it has a core to itself; the
+trim procedure, the model bench, the step bench's model part and the flow report the CPU
+time of themselves and their children (`getrusage`). Rows marked "earlier" are from earlier
+runs at tt.
 
-| bench | runs in CI | simulated | minutes each |
+| bench | runs in CI | simulated | minutes at tt (range over the runs) |
 |---|---|---|---|
 | pytest (design, model, measurement, sequencer and trim tests) | 1 | | 0.3 |
 | drawn core: layout, DRC, LVS, extraction, pm_core | 1, three corners | AC | 0.5 in all (earlier) |
 | pm, startup | 3 each | AC; bias alone for 0.2 ms | 0.4; 0.05 (earlier; they print no total) |
-| model | 3 | block simulations (op, AC, noise) and 1,000 mismatch draws | 0.6 CPU at tt (outside CI, `signoff sim`; it prints no total) |
-| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.80 at tt (0.78 to 0.80); 0.18 at tt (0.18 to 0.20) |
-| power | 1 | 2 ms | 2.9 at tt |
-| step | 3 | 11.5 ms, co-simulated, then the model's block simulations | 11.9 at tt (11.1 to 12.6), and about 0.4 for the model (outside CI) |
-| sine | 1 | 18 ms, co-simulated | 10.8 at tt (first cut 34) |
-| trimdac | 9 | 12 ms of the bilinear section | 4.1 to 4.3 at tt, 4.1 to 5.3 over the nine (first cut 18) |
-| trim | 9 | about 47 ms in 9 transients, trapezoidal, en high from the start | 23.65 to 25.25 CPU at tt, 23.27 to 26.84 over the nine (first cut about 95) |
-| seqflow | 1 | stock OpenROAD flow and two timing runs | 1.5 CPU (outside CI, `/usr/bin/time`) |
+| model | 3 | block simulations (op, AC, noise) and 1,000 mismatch draws | 0.48 (0.48 to 0.58) |
+| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.88 (0.88 to 0.99); 0.20 (0.20 to 0.25) |
+| power | 1 | 2 ms | 3.25 |
+| step | 3 | 11.5 ms, co-simulated, then the model's own block simulations | 14.7 (12.3 to 14.7; first cut 25 alone), and 0.23 for the model (0.23 to 0.36) |
+| sine | 1 | 18 ms, co-simulated | 12.8 (first cut 34) |
+| trimdac | 9 | 12 ms of the bilinear section | 4.2 to 4.3 (3.9 to 4.6 over the nine; first cut 18) |
+| trim | 9 | about 47 ms in 9 transients, trapezoidal, en high from the start | 25.3 to 26.1 CPU (23.0 to 26.2 over the nine; first cut about 95) |
+| seqflow | 1 | stock OpenROAD flow and two timing runs | 1.15 CPU |
 | seqbench, seqreset, faults | 1 | Icarus; startup and model again at three corners, the sequencer bench, LVS of the faulty core | under 1 each |
 
-The run took 50.3 minutes of wall time (its spec group 48.5). The simulations that report a
-figure add up to 312 minutes (trim 218.6, trimdac 41.2, step 35.6, sine 10.8, power 2.9,
-wake 2.4, pdown 0.6); with the model, the flow, the AC benches and the faults the estimate is about 320,
-inside the 360 planned. One of the nine trim draws took more than the 25 CPU minutes aimed
-at (26.8, ff_hot sample 1) and another 25.3. A second clean-clone run, on commit 5570c90
-("Noise estimate described as run", documents only since 855e8b5), gave the same figures
-in every row of both configurations, rc 0, in 50.9 minutes of wall time, with 303 minutes
-of reporting simulations (trim 213.1, trimdac 38.1, step 33.5, sine 10.7, power 3.7, wake
-3.3, pdown 0.8) and two trim draws over 25 minutes (25.0 and 25.4). The step bench is 1.9 times faster than the
-first cut's netlists, not the three times aimed at (design notes, Simulation cost).
+That run took 51.6 minutes of wall time (its spec group 49.9) and ended with rc 0. The
+figures that the benches report add up to 327 minutes (trim 224.0, step 40.6 and its model
+0.9, trimdac 38.7, sine 12.8, power 3.3, wake 2.8, model 1.6, seqflow 1.2, pdown 0.7); with
+pm, startup, the drawn core and the faults the estimate is about 332, inside the 360
+planned. Five of the nine trim draws took more than the 25 CPU minutes aimed at (26.2 the
+most), and the step and sine runs took 9 to 23% longer than in the run on 855e8b5 with the
+same netlists, which took 50.3 minutes, 312 minutes of reporting simulations and one trim
+draw over 25. The step bench is 1.9 times faster than the first cut's netlists, not the
+three times aimed at (design notes, Simulation cost).
