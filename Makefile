@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/livbessel.toml
 DESIGN := benches/design.toml
 
-.PHONY: all check test design design-check signoff lock tgate-bench clkgen-bench offset-bench fullstep-bench trimdac-bench trim-bench ota-offset-bench trimref-bench trim-offset-case crossings clean
+.PHONY: all check test design design-check signoff lock tgate-bench clkgen-bench offset-bench fullstep-bench trimdac-bench trim-bench ota-offset-bench trimgain-bench trim-offset-case crossings clean
 
 all: seq design-check
 
@@ -42,9 +42,6 @@ CROSSINGS := ss_cold,ff_hot_lowv,ss_passives_low,ff_passives_high
 
 crossings: seq
 	$(SIGNOFF) sim benches/crossings.toml startup ota_open tgate clkgen trimdac_cell pm wake --corner $(CROSSINGS) --out build/signoff/crossings
-
-trimref-bench:
-	$(SIGNOFF) sim $(DESIGN) trimref --schematic --corner ss_cold,tt,ff_hot --at temp=-20,27,85
 
 trimgain-bench:
 	$(SIGNOFF) sim $(DESIGN) trimgain --corner ss_cold,tt,ff_hot --samples 0 --at temp=27

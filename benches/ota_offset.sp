@@ -3,8 +3,7 @@ ota input offset of seven followers, for its drift with temperature
 * SUPPLY, ENABLE AND BIAS
 vdd vdd 0 {vdd}
 ren vdd en 1k
-xbias en nt pb pc nc dref vdd 0 bias
-xmdload dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias en nt pb pc nc vdd 0 bias
 
 * MID-RAIL INPUT
 rhalf1 vdd cm 100meg

@@ -4,8 +4,7 @@ ota open-loop gain, unity-gain frequency and phase margin
 vdd vdd 0 {vdd}
 ven enp 0 {vdd}
 ren enp en 1k
-xbias en nt pb pc nc dref vdd 0 bias
-xmdload dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias en nt pb pc nc vdd 0 bias
 
 * INPUT AT MID-RAIL
 vin inp 0 dc {vdd/2} ac 1

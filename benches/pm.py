@@ -72,7 +72,7 @@ def opened(name, index, netlist=""):
             words[2] = "brk"
             line = " ".join(words)
         elif not drawn and words and words[0] == f"xota{index}":
-            if "ota" not in words:
+            if "ota" not in words and "ota_trim" not in words:
                 raise SystemExit(f"pm: unexpected OTA line in sec_{name}: {line}")
             vg, amp_out = words[2], words[3]
             words[2] = "brk"
@@ -89,7 +89,7 @@ def case_lines(tag, name, index, phase, code):
     on1, on2 = PHASES[phase]
     p = f"_{tag}"
     lines = [f"* {tag}: {name} OTA {index} in {phase}" + (f", code {code}" if name == "bl" else "")]
-    lines.append(f"xbias{p} vdd nt{p} pb{p} pc{p} nc{p} dref{p} vdd 0 bias")
+    lines.append(f"xbias{p} vdd nt{p} pb{p} pc{p} nc{p} vdd 0 bias")
     levels = {"ph1": on1, "ph1e": on1, "ph2": on2, "ph2e": on2}
     for line_name, level in levels.items():
         lines.append(f"v{line_name}{p} {line_name}{p} 0 {{{level}*vdd}}")
@@ -100,7 +100,7 @@ def case_lines(tag, name, index, phase, code):
     phases = " ".join(f"{n}{p}" for n in "ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb".split())
     bias = f"nt{p} pb{p} pc{p} nc{p}"
     if name == "bl":
-        lines.append(f"xsut{p} in{p} out{p} vcm {phases} rst{p} rstb{p} {bias} fa{p} fb{p} "
+        lines.append(f"xsut{p} in{p} out{p} vcm {phases} rst{p} rstb{p} {bias} fa{p} fb{p} dref{p} "
                      f"vdd 0 brk{p} sec_bl_open{index}")
         bits = [(code >> bit) & 1 for bit in range(5)]
         trims = []
@@ -113,7 +113,10 @@ def case_lines(tag, name, index, phase, code):
         following = ORDER[ORDER.index(name) + 1]
         lines.append(f"xsut{p} in{p} out{p} vcm {phases} rst{p} rstb{p} {bias} vdd 0 brk{p} "
                      f"sec_{name}_open{index}")
-        extra = f" fa2{p} fb2{p}" if following == "bl" else ""
+        extra = f" fa2{p} fb2{p} dref2{p}" if following == "bl" else ""
+        if following == "bl":
+            lines.append(f"xmdload{p} dref2{p} dref2{p} vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=20 "
+                         "ad=0.319 as=0.319 pd=2.78 ps=2.78")
         lines.append(f"xnext{p} out{p} next{p} vcm {phases} rst{p} rstb{p} {bias}{extra} vdd 0 "
                      f"sec_{following}")
     lines.append(f"cinj{p} brk{p} src{p} 1")

@@ -39,18 +39,21 @@ SERIES_OHM = {
 }
 
 # LINE LOADS
-# Every OTA but the core's own two, which the extraction carries, with its tail units
-# (xmtail1 to xmtail4 in cells/ota.spice). The bilinear OTA's tail is being redesigned, so
-# expect its count to change. Each OTA also puts two gates on pb, pc and nc.
+# Every OTA but the core's own two, which the extraction carries. The four biquad OTAs have
+# four tail units each (xmtail1 to xmtail4 in cells/ota.spice). The bilinear OTA
+# (cells/ota_trim.spice) has strings of eight reference units under an lvt top device: 32
+# for its tail and 8 for the trim DAC's reference copy. Each OTA also puts two gates on pb,
+# pc and nc.
 OTA_TAILS = {
     "lq2_ota1": 4,
     "lq2_ota2": 4,
     "lq1_ota1": 4,
     "lq1_ota2": 4,
-    "bl_ota1": 4,
 }
+OUTPUT_STRINGS = {"tail": 32, "copy": 8}
+STRING_UNITS = 8
 DAC_CASCODES = 2        # Xca and Xcb in cells/trimdac.spice, on nc
-NT_UNIT_COPIES = 9      # xmpbn1-4, xmdref1-4 and xmsdn in cells/bias.spice
+NT_UNIT_COPIES = 5      # xmpbn1-4 and xmsdn in cells/bias.spice
 
 # NEXT SECTION INPUT
 # sec_lq1 in ph1, its lighter phase: the signal switch is open and l1 sits on vcm. Units
@@ -102,23 +105,24 @@ def line_loads():
              "* Each side is the OTA's folding source, cascodes and mirror, with half the tail",
              "* units drawing from the folding node in place of the input pair, so every gate",
              "* sits near its own current."]
-    for ota, tails in OTA_TAILS.items():
+    for ota in (*OTA_TAILS, "bl_ota1"):
         for side in (1, 2):
             f, mg, s = f"{ota}_f{side}", f"{ota}_mg{side}", f"{ota}_s{side}"
             lines += [mos(f"x{ota}_fold{side}", f, "pb", "vdd", "vdd", PFET, 28, 14),
                       mos(f"x{ota}_pcas{side}", mg, "pc", f, "vdd", PFET, 16, 1),
                       mos(f"x{ota}_ncas{side}", mg, "nc", s, "vss", NFET, 8, 1),
                       mos(f"x{ota}_mir{side}", s, mg, "vss", "vss", NFET, 5, 20)]
-        for unit in range(tails):
+        for unit in range(OTA_TAILS.get(ota, 0)):
             lines.append(mos(f"x{ota}_tail{unit + 1}", f"{ota}_f{unit % 2 + 1}", "nt", "vss", "vss",
                              NFET, 4, 2))
+    lines += output_strings()
 
     lines += ["* TRIM DAC CASCODES",
-              "* A diode of the 10:1 mirror's size under each keeps it in weak inversion."]
+              "* A diode of one output sink segment's size under each keeps it near its current."]
     for index in range(DAC_CASCODES):
         lines += [mos(f"xdac_cas{index + 1}", "vdd", "nc", f"dac_c{index + 1}", "vss", NFET_LVT, 8, 1),
                   mos(f"xdac_mir{index + 1}", f"dac_c{index + 1}", f"dac_c{index + 1}", "vss", "vss",
-                      NFET, 2, 8, "ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4")]
+                      NFET, 0.5, 20, "ad=0.145 as=0.145 pd=1.58 ps=1.58 m=7 mult=7")]
 
     lines += ["* BIAS GATES ON THE LINES",
               "* The last unit copy is xmsdn, which sinks the start-up pull-ups.",
@@ -131,6 +135,24 @@ def line_loads():
     for unit in range(NT_UNIT_COPIES):
         drain = "bias_kick" if unit == NT_UNIT_COPIES - 1 else "vdd"
         lines.append(mos(f"xbias_unit{unit + 1}", drain, "nt", "vss", "vss", NFET, 4, 2))
+    return lines
+
+
+def output_strings():
+    """The bilinear OTA's tail and reference-copy strings, device for device as in
+    cells/ota_trim.spice, drawing from its folding nodes and a diode for the DAC reference."""
+    unit = "ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    lines = ["* BILINEAR OTA STRINGS",
+             mos("xbl_dref", "bl_dref", "bl_dref", "vdd", "vdd", PFET, 1.1, 20,
+                 "ad=0.319 as=0.319 pd=2.78 ps=2.78")]
+    for kind, count in OUTPUT_STRINGS.items():
+        top = "bl_ota1_f1" if kind == "tail" else "bl_dref"
+        multiple = f"{unit} m={count} mult={count}"
+        lines.append(mos(f"xbl_{kind}c", top, "nt", f"bl_{kind}0", "vss", NFET_LVT, 4, 2, multiple))
+        for index in range(1, STRING_UNITS + 1):
+            source = "vss" if index == STRING_UNITS else f"bl_{kind}{index}"
+            lines.append(mos(f"xbl_{kind}{index}", f"bl_{kind}{index - 1}", "nt", source, "vss",
+                             NFET, 4, 2, multiple))
     return lines
 
 

@@ -1,7 +1,7 @@
 bias line currents and source impedance under seven ota loads and the trim dac
 
 * BIAS
-xbias vdd nt pb pc nc dref vdd 0 bias
+xbias vdd nt pb pc nc vdd 0 bias
 vsup vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 
@@ -12,7 +12,7 @@ x1 vcm out1 out1 fa1 fb1 nt pb pc nc vdd 0 ota
 x2 vcm out2 out2 fa2 fb2 nt pb pc nc vdd 0 ota
 x3 vcm out3 out3 fa3 fb3 nt pb pc nc vdd 0 ota
 x4 vcm out4 out4 fa4 fb4 nt pb pc nc vdd 0 ota
-x5 vcm out5 out5 fa5 fb5 nt pb pc nc vdd 0 ota
+x5 vcm out5 out5 fa5 fb5 dref nt pb pc nc vdd 0 ota_trim
 xdac 0 0 0 0 vdd dref fa5 fb5 nc vdd 0 trimdac
 xlq1 in lq1out vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd nt pb pc nc vdd 0 sec_lq1
 vin in vcm dc 0 ac 0

@@ -4,22 +4,22 @@ bias start-up from the supply ramp with seven ota loads
 vdd vdd 0 pwl(0 0 10u {vdd})
 ren vdd en 1k
 
-* BIAS AND TRIM REFERENCE LOAD
-xbias en nt pb pc nc dref vdd 0 bias
-xmdload dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* BIAS
+xbias en nt pb pc nc vdd 0 bias
 
 * MID-RAIL INPUTS
 bcm cmsrc 0 v = v(vdd)/2
 rcm cmsrc cm 1k
 
-* SEVEN OTA LOADS AS FOLLOWERS
+* SEVEN OTA LOADS AS FOLLOWERS, THE LAST THE OUTPUT OTA
 x1 cm out1 out1 f11 f21 nt pb pc nc vdd 0 ota
 x2 cm out2 out2 f12 f22 nt pb pc nc vdd 0 ota
 x3 cm out3 out3 f13 f23 nt pb pc nc vdd 0 ota
 x4 cm out4 out4 f14 f24 nt pb pc nc vdd 0 ota
 x5 cm out5 out5 f15 f25 nt pb pc nc vdd 0 ota
 x6 cm out6 out6 f16 f26 nt pb pc nc vdd 0 ota
-x7 cm out7 out7 f17 f27 nt pb pc nc vdd 0 ota
+x7 cm out7 out7 f17 f27 dref nt pb pc nc vdd 0 ota_trim
+xmdload dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ stands for the DAC's reference diode
 c1 out1 0 2p
 c2 out2 0 2p
 c3 out3 0 2p

@@ -10,7 +10,7 @@ ccm vcm 0 100n
 * CLOCK, ENABLE AND RESET
 vclock clkin 0 pulse(0 {vdd} 18.75u 10n 10n 12.49u 25u)
 rclock clkin clk 1k
-venable enin 0 pwl(0 0 20u 0 20.01u {vdd})
+venable enin 0 {vdd}
 renable enin en 1k
 vreset rst 0 pwl(0 {vdd} 170u {vdd} 170.01u 0)
 vresetb rstb 0 pwl(0 0 170u 0 170.01u {vdd})
@@ -32,11 +32,11 @@ rtrim3 t3in t3 1k
 rtrim4 t4in t4 1k
 
 * BILINEAR SECTION WITH ITS BIAS, CLOCK AND DAC
-xbias en nt pb pc nc dref vdd 0 bias
+xbias en nt pb pc nc vdd 0 bias
 xclk clk ckr ckr ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd 0 clkgen
 xdac t0 t1 t2 t3 t4 dref fa fb nc vdd 0 trimdac
 rin vref in 10k
-xbl in out vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc fa fb vdd 0 sec_bl
+xbl in out vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc fa fb dref vdd 0 sec_bl
 cout out 0 2p
 
 * The reset is a bench source and no kit flip-flop is simulated, so no timepoints are placed

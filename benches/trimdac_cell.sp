@@ -3,7 +3,7 @@ trimdac cell: output currents, step error, supply current and gate-line settling
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref dref vss pwl(0 0 10u 0 10.01u 0.5u)
+Iref dref vss pwl(0 0 10u 0 10.01u 0.3u)
 Vnc nc 0 0.6
 Vfa fa 0 {vdd-0.2}
 Vfb fb 0 {vdd-0.2}

@@ -1,7 +1,7 @@
 .subckt livbessel_cosim in out vcm clk en trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * BIAS
-xbias en nt pb pc nc dref vdd vss bias
+xbias en nt pb pc nc vdd vss bias
 
 * CLOCK AND SEQUENCER
 xclk clk ckr gck ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd vss clkgen
@@ -19,7 +19,7 @@ cwph2eb ph2eb vss 100f $ phase line across the array, estimate
 xlq2 in s1 vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc vdd vss sec_lq2
 xhq s1 s2 vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc vdd vss sec_hq
 xlq1 s2 s3 vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc vdd vss sec_lq1
-xbl s3 out vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc fa fb vdd vss sec_bl
+xbl s3 out vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc fa fb dref vdd vss sec_bl
 
 * OFFSET TRIM
 xdac trim0 trim1 trim2 trim3 trim4 dref fa fb nc vdd vss trimdac

@@ -108,9 +108,9 @@ def netlist(name, caps, estimates=True):
     phases = "ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb"
     bias = "nt pb pc nc"
     if name == "bl":
-        body = f".subckt sec_bl in out vcm {phases} rst rstb {bias} fa fb vdd vss\n"
+        body = f".subckt sec_bl in out vcm {phases} rst rstb {bias} fa fb dref vdd vss\n"
         body += "\n* INTEGRATOR\n"
-        body += ("xota1 vcm vg out fa fb nt pb pc nc vdd vss ota $ trim DAC on the folding nodes\n"
+        body += ("xota1 vcm vg out fa fb dref nt pb pc nc vdd vss ota_trim $ trim DAC on the folding nodes, its reference from the tail\n"
                  "xr1 vg out rst rstb vdd vss tgate wn=0.42 wp=0.42 $ reset, least charge\n"
                  f"cwvg vg vss {AMP_NODE_FF:g}f $ wiring, estimate\n"
                  f"cwout out vss {AMP_NODE_FF:g}f $ wiring, estimate\n")

@@ -110,17 +110,16 @@ def capacitor_unit(header, netlists, workdir):
 def case_lines(tag, load, code=None):
     p = f"_{tag}"
     lines = [f"* {tag}",
-             f"xbias{p} vdd nt{p} pb{p} pc{p} nc{p} dref{p} vdd 0 bias",
-             f"xota{p} vcm neg{p} out{p} fa{p} fb{p} nt{p} pb{p} pc{p} nc{p} vdd 0 ota",
+             f"xbias{p} vdd nt{p} pb{p} pc{p} nc{p} vdd 0 bias",
              f"cload{p} out{p} 0 {load:.6g}",
              f"bsrv{p} srv{p} 0 v = v(out{p})",
              f"lsrv{p} srv{p} neg{p} 1g",
              f"cinj{p} neg{p} src{p} 1",
              f"vinj{p} src{p} 0 dc 0 ac 1"]
     if code is None:
-        lines.append(f"xmdload{p} dref{p} dref{p} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 "
-                     "ad=1.16 as=1.16 pd=8.58 ps=8.58")
+        lines.append(f"xota{p} vcm neg{p} out{p} fa{p} fb{p} nt{p} pb{p} pc{p} nc{p} vdd 0 ota")
     else:
+        lines.append(f"xota{p} vcm neg{p} out{p} fa{p} fb{p} dref{p} nt{p} pb{p} pc{p} nc{p} vdd 0 ota_trim")
         bits = []
         for bit in range(5):
             lines.append(f"vt{bit}{p} t{bit}{p} 0 {{{(code >> bit) & 1}*vdd}}")

@@ -115,7 +115,7 @@ def read_section(name, body_lines, ports, schematic=None):
             elif model == "tgate":
                 if nodes[2] in PHASE_LINES:
                     section.switches.append((nodes[0], nodes[1], PHASE_LINES[nodes[2]]))
-            elif model == "ota":
+            elif model in ("ota", "ota_trim"):
                 section.amplifiers.append((nodes[0], nodes[1], nodes[2]))
             elif "fet" in model and len(nodes) == 4:
                 gate = nodes[1]

@@ -33,7 +33,7 @@ def ideal_caps(name, target):
 
 
 def single_section(name, caps):
-    extra = " fa fb" if name == "bl" else ""
+    extra = " fa fb dref" if name == "bl" else ""
     top = (f".subckt livbessel in out {PORTS} vdd vss\n"
            f"x{name} in out {PORTS}{extra} vdd vss sec_{name}\n.ends livbessel\n")
     body = sections.netlist(name, caps, estimates=False)

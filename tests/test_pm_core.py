@@ -52,10 +52,11 @@ def fixture(tmp_path, monkeypatch, corner="tt", probe=False):
 def test_every_gate_on_the_lines_beside_the_core(tmp_path, monkeypatch):
     bench = gates(fixture(tmp_path, monkeypatch), {f"{line}d": line for line in LINES})
     bias, ota, dac = cell_gates("bias"), cell_gates("ota"), cell_gates("trimdac")
+    output = cell_gates("ota_trim")
     others = len(pm_core.OTA_TAILS)
-    assert others == 5
+    assert others == 4
     for line in LINES:
-        expected = bias[line] + dac[line]
+        expected = bias[line] + dac[line] + output[line]
         for _ in range(others):
             expected += ota[line]
         assert bench[line] == expected, line
