@@ -72,13 +72,17 @@ clean:
 	rm -rf build spec
 
 # LAYOUT
-.PHONY: layout layout-png
+.PHONY: layout layout-png ratios
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sec_hq.tcl
 
 layout-png: layout
 	klayout -zz -r layout/plot.py
+
+ratios: layout
+	$(SIGNOFF) extract $(CONFIG) sec_hq
+	$(PYTHON) benches/ratios.py $(CONFIG)
 
 # DATASHEET PLOTS
 .PHONY: plots

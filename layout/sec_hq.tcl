@@ -324,12 +324,18 @@ proc deal {rows cols counts} {
     return $grid
 }
 
-# The unit's top plate leaves on metal4 into the channel on its left, where the top nets
-# run down on metal3. The bottom nets run across on metal2 under each row of plates, to
-# their trunks on the right, and each plate drops a via beside its MIM layer onto its own
-# track. Returns the array's right edge; every track and trunk ends on the array's lower
-# edge as an upper pin.
-proc capacitors {x0 y0 rows cols counts plates top_nets bottom_nets} {
+# Every unit sees the same wiring, so coupling adds to each capacitor in step with its
+# units. The channel left of each column carries every top net over the full height:
+# vss nearest the plates, then the virtual ground and the switched plate, which are
+# joined above the array and leave by the first channel, and a quiet net on the far side.
+# A top plate leaves on metal4 into the channel on its left. Units of the turned net are
+# turned half round and reach the far track of the channel on their right, so that no
+# strap crosses a track that would add to a ratio. A bottom plate drops beside its MIM
+# layer to a metal1 line under its column, and the lines leave downwards, so top and
+# bottom wiring never cross. Metal4 shields between the rows, tied to vss, stop the top
+# plates of one row from coupling to the next. Returns the array's right edge; every
+# track and line ends on the array's lower edge as an upper pin.
+proc capacitors {x0 y0 rows cols counts plates top_nets bottom_nets {turned ""}} {
     global upper pitch unit
     set grid [deal $rows $cols $counts]
     set rows [expr {$rows + 2}]
@@ -337,69 +343,92 @@ proc capacitors {x0 y0 rows cols counts plates top_nets bottom_nets} {
     lassign $unit name ux1 uy1 ux2 uy2 tx1 ty1 tx2 ty2
     set uw [expr {$ux2 - $ux1}]
     set uh [expr {$uy2 - $uy1}]
-    set vchan [expr {1.27 + $pitch * [llength $top_nets]}]
     set hchan 1.2              ;# keeps each MIM layer 1.34 from the next row's plate
+    set vchan [expr {1.27 + $pitch * [llength $top_nets]}]
+    # keeps a turned unit's MIM layer 1.34 from the far track
+    if {$turned ne ""} { set vchan [expr {$vchan + 0.7}] }
     set px [expr {$uw + $vchan}]
     set py [expr {$uh + $hchan}]
+    set bottom0 [expr {$y0 + 0.4}]
     set right [expr {$x0 + $cols * $px}]
-    set top [expr {$y0 + $rows * $py}]
-    foreach net $bottom_nets { set reach($net) "" }
-    for {set r 0} {$r < $rows} {incr r} {
-        set channel_top [expr {$y0 + $r * $py + $hchan}]
-        set first_track [expr {$channel_top + 0.7}]
-        set used {}
-        for {set c 0} {$c < $cols} {incr c} {
+    set top [expr {$bottom0 + $rows * $py}]
+    set count [llength $bottom_nets]
+    set last [expr {[llength $top_nets] - 1}]
+
+    for {set c 0} {$c < $cols} {incr c} {
+        set left [expr {$x0 + $c * $px + $vchan}]
+        set dx [expr {$left - $ux1}]
+        for {set r 0} {$r < $rows} {incr r} {
             if {$r == 0 || $c == 0 || $r == $rows - 1 || $c == $cols - 1} {
                 set cap dummy
             } else {
                 set cap [lindex $grid [expr {$r - 1}] [expr {$c - 1}]]
             }
             lassign [dict get $plates $cap] top_net bottom_net
-            set left [expr {$x0 + $c * $px + $vchan}]
-            set dx [expr {$left - $ux1}]
-            set dy [expr {$channel_top - $uy1}]
-            box values 0 0 0 0
-            getcell $name child 0 0 parent ${dx}um ${dy}um
-            set track [expr {$first_track + [lsearch $bottom_nets $bottom_net] * $pitch}]
-            set sx [expr {$dx + $tx2 + 0.45}]
-            via2 $sx $track
-            lappend used $bottom_net $sx
-            set k [lsearch $top_nets $top_net]
-            set tx [expr {$left - 1.4 - $k * $pitch}]
+            set dy [expr {$bottom0 + $r * $py + $hchan - $uy1}]
             set ty [expr {$dy + $ty2 - 0.8}]
-            rect m4 $tx [expr {$ty - 0.22}] [expr {$dx + $tx1 + 0.5}] [expr {$ty + 0.22}]
+            box values 0 0 0 0
+            if {$top_net eq $turned} {
+                getcell $name 180 child 0 0 parent ${dx}um ${dy}um
+                set tx [expr {$left + $px - 1.4 - $last * $pitch}]
+                rect m4 [expr {$dx - $tx1 - 0.5}] [expr {$ty - 0.22}] $tx [expr {$ty + 0.22}]
+                set sx [expr {$dx - $tx2 - 0.45}]
+            } else {
+                getcell $name child 0 0 parent ${dx}um ${dy}um
+                set tx [expr {$left - 1.4 - [lsearch $top_nets $top_net] * $pitch}]
+                rect m4 $tx [expr {$ty - 0.22}] [expr {$dx + $tx1 + 0.5}] [expr {$ty + 0.22}]
+                set sx [expr {$dx + $tx2 + 0.45}]
+            }
             via3 $tx $ty
-            set height($c,$top_net) [expr {$ty + 0.22}]
+            set lx [expr {$dx + ([lsearch $bottom_nets $bottom_net] - ($count - 1) / 2.0) * $pitch}]
+            via2 $sx $dy
+            via12 $lx $dy
+            rect m2 [expr {min($sx, $lx) - 0.1}] [expr {$dy - 0.1}] [expr {max($sx, $lx) + 0.1}] [expr {$dy + 0.1}]
+            set reach($c,$bottom_net) $dy
         }
         foreach net $bottom_nets {
-            set xs {}
-            foreach {n x} $used { if {$n eq $net} { lappend xs $x } }
-            if {$xs eq ""} { continue }
-            set k [lsearch $bottom_nets $net]
-            set track [expr {$first_track + $k * $pitch}]
-            set trunk [expr {$right + 0.6 + $k * $pitch}]
-            set from [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-            rect m2 $from [expr {$track - 0.1}] $trunk [expr {$track + 0.1}]
-            via2 $trunk $track
-            if {$reach($net) eq "" || $track > $reach($net)} { set reach($net) $track }
+            if {![info exists reach($c,$net)]} { continue }
+            set lx [expr {$dx + ([lsearch $bottom_nets $net] - ($count - 1) / 2.0) * $pitch}]
+            rect m1 [expr {$lx - 0.1}] $y0 [expr {$lx + 0.1}] $reach($c,$net)
+            stack $lx $y0
+            lappend upper $net $lx $y0
         }
     }
+
+    # row shields
+    for {set r 1} {$r < $rows} {incr r} {
+        set sy [expr {$bottom0 + $r * $py + $hchan / 2.0}]
+        rect m4 $x0 [expr {$sy - 0.15}] $right [expr {$sy + 0.15}]
+        for {set c 0} {$c < $cols} {incr c} { via3 [expr {$x0 + $c * $px + $vchan - 1.4}] $sy }
+    }
+
+    # top nets: full-height tracks, the switched ones joined above the array
+    set joined [lmap net $top_nets { expr {$net in [list vss $turned] ? [continue] : $net} }]
     for {set c 0} {$c < $cols} {incr c} {
         set left [expr {$x0 + $c * $px + $vchan}]
-        foreach net $top_nets {
-            if {![info exists height($c,$net)]} { continue }
-            set tx [expr {$left - 1.4 - [lsearch $top_nets $net] * $pitch}]
-            rect m3 [expr {$tx - 0.15}] $y0 [expr {$tx + 0.15}] $height($c,$net)
-            lappend upper $net $tx $y0
+        for {set k 0} {$k <= $last} {incr k} {
+            set net [lindex $top_nets $k]
+            set tx [expr {$left - 1.4 - $k * $pitch}]
+            set j [lsearch $joined $net]
+            if {$j < 0} {
+                rect m3 [expr {$tx - 0.15}] $y0 [expr {$tx + 0.15}] $top
+                lappend upper $net $tx $y0
+                continue
+            }
+            set high [expr {$top + 0.6 + $j * $pitch}]
+            rect m3 [expr {$tx - 0.15}] $y0 [expr {$tx + 0.15}] $high
+            via2 $tx $high
+            if {$c == 0} { lappend upper $net $tx $y0 }
         }
     }
-    foreach net $bottom_nets {
-        if {$reach($net) eq ""} { continue }
-        set trunk [expr {$right + 0.6 + [lsearch $bottom_nets $net] * $pitch}]
-        rect m3 [expr {$trunk - 0.2}] $y0 [expr {$trunk + 0.2}] [expr {$reach($net) + 0.2}]
-        lappend upper $net $trunk $y0
+    foreach net $joined {
+        set k [lsearch $top_nets $net]
+        set ty [expr {$top + 0.6 + [lsearch $joined $net] * $pitch}]
+        set first [expr {$x0 + $vchan - 1.4 - $k * $pitch}]
+        set final [expr {$x0 + ($cols - 1) * $px + $vchan - 1.4 - $k * $pitch}]
+        rect m2 [expr {$first - 0.2}] [expr {$ty - 0.2}] [expr {$final + 0.2}] [expr {$ty + 0.2}]
     }
-    return [expr {$right + 0.4 + $pitch * [llength $bottom_nets]}]
+    return $right
 }
 
 set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
@@ -417,13 +446,13 @@ set unit [list $name {*}$plate {*}$metal]
 # FLOORPLAN
 # One bus of metal2 tracks runs the width of the core: the capacitor arrays and switches
 # sit above it, the two amplifiers below. Nets used on both sides have a track in each
-# half, joined at the left end. The virtual grounds take the tracks nearest the middle,
-# which few stubs cross, between quiet nets, because any coupling to a signal or plate
-# node adds to a capacitor ratio. In the arrays a switched top plate (r1, r2) runs
-# between its virtual ground and vss, away from the other plates, and each top track
-# ends at the last unit it serves.
+# half, joined at the left end. Any coupling between a left plate (l1 to lf) and its
+# virtual ground or switched top plate (vg1, r1, vg2, r2) adds to a capacitor ratio, so
+# those tracks are kept apart by tracks that run the whole width (vss, vcm, vdd, v1), and
+# the left plates lie above them, where the virtual-ground and top-plate stubs do not
+# pass: those stubs sit outside the left-plate spans.
 
-set upper_nets {vg2 vss vg1 vcm vdd r1 r2 l1 l3 l2 lf v1 out in
+set upper_nets {vg2 vss vg1 vcm r1 vdd r2 v1 l1 l3 l2 lf out in
     rst rstb ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb}
 set lower_nets {out v1 fa fb mg sa sb tail nt pb pc nc vdd vcm vg1 vss vg2}
 set shared {vss vdd vcm out vg1 v1 vg2}
@@ -438,24 +467,29 @@ set x [expr {1.0 + [llength $shared] * $pitch + 2.0}]
 set start $x
 
 # SWITCHES (transmission gates beside their capacitors)
-# The left-plate switches sit farthest from the virtual-ground pins.
+# The left-plate switches come first, nearest the array, and the top-plate and reset
+# switches after them, each set with its own n and p rows.
 proc switches {x rail_y list} {
-    set nfets {}
-    set pfets {}
-    foreach {a b on size} $list {
-        set w [expr {$size eq "signal" ? 2.5 : 0.42}]
-        lappend nfets nfet_01v8_lvt $w 0.5 $a $on $b
-        lappend pfets pfet_01v8 $w 0.18 $a ${on}b $b
+    foreach set {left other} {
+        set nfets {}
+        set pfets {}
+        foreach {a b on size} $list {
+            if {[regexp {^l} $a] != ($set eq "left")} { continue }
+            set w [expr {$size eq "signal" ? 2.5 : 0.42}]
+            lappend nfets nfet_01v8_lvt $w 0.5 $a $on $b
+            lappend pfets pfet_01v8 $w 0.18 $a ${on}b $b
+        }
+        set x [group down [expr {$x + 2.0}] $rail_y vss "" $nfets]
+        set x [group down [expr {$x + 4.0}] $rail_y vdd nwell $pfets]
     }
-    set x [group down [expr {$x + 2.0}] $rail_y vss "" $nfets]
-    return [group down [expr {$x + 4.0}] $rail_y vdd nwell $pfets]
+    return $x
 }
 
 # FIRST INTEGRATOR
 set array_y [expr {$bus_top + 1.5}]
 set x [capacitors $x $array_y 14 7 {ca 30 cc 64 c1 2 c3 2} \
     {ca {vg1 v1} cc {v1 vss} c1 {r1 l1} c3 {r1 l3} dummy {vss vss}} \
-    {vg1 r1 vss v1} {v1 vss l1 l3}]
+    {vss vg1 r1 v1} {v1 vss l1 l3} v1]
 set x [switches $x [expr {$bus_top + 2.0}] {
     l1 in ph2 signal   l1 vcm ph1 min   l3 out ph2 signal   l3 vcm ph1 min
     r1 vcm ph1e min   r1 vg1 ph2e min   vg1 v1 rst min}]
@@ -463,25 +497,26 @@ set x [switches $x [expr {$bus_top + 2.0}] {
 # SECOND INTEGRATOR
 set x [capacitors [expr {$x + 3.0}] $array_y 15 15 {cb 131 cu 72 c2 9 cf 8} \
     {cb {vg2 out} cu {vg2 in} c2 {r2 l2} cf {r2 lf} dummy {vss vss}} \
-    {vg2 r2 vss} {out in l2 lf vss}]
+    {vss vg2 r2 vss} {out in l2 lf vss}]
 set x [switches $x [expr {$bus_top + 2.0}] {
     l2 v1 ph1 signal   l2 vcm ph2 min   lf out ph2 signal   lf vcm ph1 min
     r2 vcm ph1e min   r2 vg2 ph2e min   vg2 out rst min}]
 set upper_end $x
 
 # AMPLIFIERS
-# Input pair ABBAABBA, folding sources and the mirror ABBA, cascodes and tail side by side.
-# The mirror's long gates lie on their side to keep the row short.
+# Input pair ABBAABBA between two dummies, folding sources and the mirror ABBA, cascodes
+# and tail side by side. A dummy has every terminal on vss, so LVS drops it. The mirror's
+# long gates lie on their side to keep the row short.
 proc amplifier {x rail_y vg out suffix} {
     global lower
     set f1 fa$suffix
     set f2 fb$suffix
     set pair {}
-    foreach side {a b b a a b b a} {
-        if {$side eq "a"} {
-            lappend pair nfet_01v8_lvt 15 5 $f1 vcm tail$suffix
-        } else {
-            lappend pair nfet_01v8_lvt 15 5 tail$suffix $vg $f2
+    foreach side {d a b b a a b b a d} {
+        switch $side {
+            a { lappend pair nfet_01v8_lvt 15 5 $f1 vcm tail$suffix }
+            b { lappend pair nfet_01v8_lvt 15 5 tail$suffix $vg $f2 }
+            d { lappend pair nfet_01v8_lvt 15 5 vss vss vss }
         }
     }
     set mirror {}
@@ -572,6 +607,5 @@ select top cell
 units microns
 puts "sec_hq: [box values] um, upper row to $upper_end, amplifiers to $lower_end"
 save sec_hq
-writeall force
 gds write sec_hq.gds
 quit -noprompt
