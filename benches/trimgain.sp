@@ -1,4 +1,4 @@
-trim DAC gain path: input-referred shift of the output OTA as a follower from code 0 to code 31
+trim DAC gain path: input-referred level of the output OTA as a follower at each trim code
 
 * SUPPLY, ENABLE AND BIAS
 * en is high from the start, so the operating point finds the bias running and no start-up
@@ -8,7 +8,7 @@ venp enp 0 {vdd}
 ren enp en 1k
 xbias en nt pb pc nc vdd 0 bias
 
-* TRIM DAC ON THE FOLLOWER'S FOLDING NODES, CODE 0 FIRST
+* TRIM DAC ON THE FOLLOWER'S FOLDING NODES
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -24,33 +24,32 @@ x1 cm out out fa fb dref nt pb pc nc vdd 0 ota_trim
 c1 out 0 2p
 
 .option method=gear rshunt=1e12 $ the 1 Tohm shunt lets mismatch draws through the operating point, as in the trim procedure
+
+* Each code is read at the end of a transient that starts from that code's own operating
+* point, so no settling from the previous code enters the reading.
 .control
 set num_threads=1
-save v(out) v(cm) v(vdd) v(dref) v(x1.tail) v(xdac.sa) v(xdac.sb) v(xdac.ca) v(xdac.cb) vdd#branch
-tran 0.5u 600u
-let n = length(v(out))
-let off0 = v(out)[n-1] - v(cm)[n-1]
-let vv = v(vdd)[n-1]
+save v(out) v(cm) v(vdd) v(dref) v(x1.tail) v(xdac.sb) v(xdac.cb) vdd#branch
+op
+let supply = v(vdd)
+set supply = "$&supply"
+foreach code 0 1 2 3 4 7 8 15 16 23 24 31
+  let rest = $code
+  foreach source vt0 vt1 vt2 vt3 vt4
+    let level = (rest - 2*floor(rest/2))*$supply
+    alter @$source[dc] = $&level
+    let rest = floor(rest/2)
+  end
+  tran 1u 300u
+  let n = length(v(out))
+  let offset_uv = (v(out)[n-1] - v(cm)[n-1])*1e6
+  echo "off_uv_c$code = $&offset_uv"
+end
 let dref_v = v(dref)[n-1]
 let tail_v = v(x1.tail)[n-1]
 let sb_v = v(xdac.sb)[n-1]
 let cb_v = v(xdac.cb)[n-1]
 let idd_ua = -vdd#branch[n-1]*1e6
-alter @vt0[dc] = $&vv
-alter @vt1[dc] = $&vv
-alter @vt2[dc] = $&vv
-alter @vt3[dc] = $&vv
-alter @vt4[dc] = $&vv
-tran 0.5u 600u
-let n = length(v(out))
-let off31 = v(out)[n-1] - v(cm)[n-1]
-let span_uv = (off31 - tran1.off0)*1e6
-let step_in_uv = span_uv/31
-let dref_v = tran1.dref_v
-let tail_v = tran1.tail_v
-let sb_v = tran1.sb_v
-let cb_v = tran1.cb_v
-let idd_ua = tran1.idd_ua
-print span_uv step_in_uv dref_v tail_v sb_v cb_v idd_ua
+print dref_v tail_v sb_v cb_v idd_ua
 .endc
 .end

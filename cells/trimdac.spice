@@ -79,12 +79,12 @@ Xb3 sb t3 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 Xa4 sa tb4 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider for sixteen units
 Xb4 sb t4 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* SUMMING DIODES AND 31:7 MIRRORS
+* SUMMING DIODES AND 49:11 MIRRORS
 * The ratio of sink counts sets the DAC's gain alone, never a carry step.
-Xda sa sa vss trimdac_sink n=31
-Xdb sb sb vss trimdac_sink n=31
-Xma ca sa vss trimdac_sink n=7
-Xmb cb sb vss trimdac_sink n=7
+Xda sa sa vss trimdac_sink n=49
+Xdb sb sb vss trimdac_sink n=49
+Xma ca sa vss trimdac_sink n=11
+Xmb cb sb vss trimdac_sink n=11
 
 * OUTPUT CASCODES
 Xca fa nc ca vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vth and wide, so the mirror keeps its Vds from the OTA cascode line
