@@ -44,8 +44,10 @@ crossings: seq
 	$(SIGNOFF) sim benches/crossings.toml startup ota_open tgate clkgen trimdac_cell pm wake --corner $(CROSSINGS) --out build/signoff/crossings
 
 trimgain-bench:
-	$(SIGNOFF) sim $(DESIGN) trimgain --corner ss_cold,tt,ff_hot --samples 0 --at temp=27
-	$(SIGNOFF) sim $(DESIGN) trimgain --corner tt --samples 24 --at temp=27
+	$(SIGNOFF) sim $(DESIGN) trimgain --corner ss_cold,tt,ff_hot --samples 0 --at temp=27 --at vdd=1.62,1.8,1.98 --out build/signoff/trimgain_corners
+	$(SIGNOFF) sim $(DESIGN) trimgain --corner tt --samples 0 --at temp=-20,27,85 --out build/signoff/trimgain_temperature
+	$(SIGNOFF) sim $(DESIGN) trimgain --corner tt --samples 30 --at temp=27 --out build/signoff/trimgain_draws
+	$(PYTHON) benches/trimgain_post.py --share build/signoff/trimgain_draws
 
 ota-offset-bench:
 	$(SIGNOFF) sim $(DESIGN) otaoff --corner tt --at temp=-20,27,85

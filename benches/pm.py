@@ -107,7 +107,7 @@ def case_lines(tag, name, index, phase, code):
         for bit, value in enumerate(bits):
             lines.append(f"vt{bit}{p} t{bit}{p} 0 {{{value}*vdd}}")
             trims.append(f"t{bit}{p}")
-        lines.append(f"xdac{p} {' '.join(trims)} dref{p} fa{p} fb{p} nc{p} vdd 0 trimdac")
+        lines.append(f"xdac{p} {' '.join(trims)} dref{p} fa{p} fb{p} nc{p} vdd vdd 0 trimdac")
         lines.append(f"cload{p} out{p} 0 2p")
     else:
         following = ORDER[ORDER.index(name) + 1]

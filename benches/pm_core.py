@@ -122,7 +122,7 @@ def line_loads():
     for index in range(DAC_CASCODES):
         lines += [mos(f"xdac_cas{index + 1}", "vdd", "nc", f"dac_c{index + 1}", "vss", NFET_LVT, 8, 1),
                   mos(f"xdac_mir{index + 1}", f"dac_c{index + 1}", f"dac_c{index + 1}", "vss", "vss",
-                      NFET, 0.5, 20, "ad=0.145 as=0.145 pd=1.58 ps=1.58 m=11 mult=11")]
+                      NFET, 0.5, 20, "ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5")]
 
     lines += ["* BIAS GATES ON THE LINES",
               "* The last unit copy is xmsdn, which sinks the start-up pull-ups.",

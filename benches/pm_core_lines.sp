@@ -13,7 +13,7 @@ x2 vcm out2 out2 fa2 fb2 nt pb pc nc vdd 0 ota
 x3 vcm out3 out3 fa3 fb3 nt pb pc nc vdd 0 ota
 x4 vcm out4 out4 fa4 fb4 nt pb pc nc vdd 0 ota
 x5 vcm out5 out5 fa5 fb5 dref nt pb pc nc vdd 0 ota_trim
-xdac 0 0 0 0 vdd dref fa5 fb5 nc vdd 0 trimdac
+xdac 0 0 0 0 vdd dref fa5 fb5 nc vdd vdd 0 trimdac
 xlq1 in lq1out vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd nt pb pc nc vdd 0 sec_lq1
 vin in vcm dc 0 ac 0
 

@@ -34,7 +34,7 @@ rtrim4 t4in t4 1k
 * BILINEAR SECTION WITH ITS BIAS, CLOCK AND DAC
 xbias en nt pb pc nc vdd 0 bias
 xclk clk ckr ckr ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb vdd 0 clkgen
-xdac t0 t1 t2 t3 t4 dref fa fb nc vdd 0 trimdac
+xdac t0 t1 t2 t3 t4 dref fa fb nc en vdd 0 trimdac
 rin vref in 10k
 xbl in out vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc fa fb dref vdd 0 sec_bl
 cout out 0 2p

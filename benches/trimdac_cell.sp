@@ -21,7 +21,7 @@ R2 p2 t2 1k
 R3 p3 t3 1k
 R4 p4 t4 1k
 
-Xdut t0 t1 t2 t3 t4 dref fa fb nc vdd vss trimdac
+Xdut t0 t1 t2 t3 t4 dref fa fb nc vdd vdd vss trimdac
 
 * UNIT MATCHING COPIES
 * The DAC's bits are stacks of 1 to 16 units, so the single unit is measured on 31 bench

@@ -14,7 +14,7 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-xdac t0 t1 t2 t3 t4 dref fa fb nc vdd 0 trimdac
+xdac t0 t1 t2 t3 t4 dref fa fb nc en vdd 0 trimdac
 
 * OUTPUT OTA AS A FOLLOWER AT MID-RAIL
 rhalf1 vdd cm 100meg

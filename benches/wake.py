@@ -18,7 +18,7 @@ OTAS = [("lq2a", "xlq2", 1), ("lq2b", "xlq2", 2), ("hq1", "xhq", 1), ("hq2", "xh
 TAIL_UNITS = 4
 NFET = "sky130_fd_pr__nfet_01v8"
 EN_RISE = "20u"
-FINAL = ("450u", "500u")
+FINAL = ("900u", "1m")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -47,6 +47,9 @@ def tail_terms(netlist, drawn, instance, index):
     if f"sec_{instance[1:]}" in drawn:
         return [f"@m.xdut.{instance}.{device}.m{NFET}[id]"
                 for device in drawn_tails(netlist, f"sec_{instance[1:]}", index)]
+    if instance == "xbl":
+        # The output OTA's tail is one set of strings; the top device carries all of it.
+        return [f"@m.xdut.{instance}.xota{index}.xmtailc.m{NFET}_lvt[id]"]
     return [f"@m.xdut.{instance}.xota{index}.xmtail{unit}.m{NFET}[id]"
             for unit in range(1, TAIL_UNITS + 1)]
 
@@ -74,7 +77,7 @@ def deck(header, netlist_path):
               "set num_threads=1"]
 
     sums = [(tag, tail_terms(netlist, drawn, instance, index)) for tag, instance, index in OTAS]
-    sums.append(("dac", [f"@m.xdut.xdac.xma.m{NFET}[id]", f"@m.xdut.xdac.xmb.m{NFET}[id]"]))
+    sums.append(("dac", [f"@m.xdut.xdac.xma.x4.m{NFET}[id]", f"@m.xdut.xdac.xmb.x4.m{NFET}[id]"]))
     probes = [probe for _, terms in sums for probe in terms]
     for start in range(0, len(probes), 6):
         lines.append("save " + " ".join(probes[start:start + 6]))

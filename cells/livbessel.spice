@@ -22,5 +22,5 @@ xlq1 s2 s3 vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc vdd 
 xbl s3 out vcm ph1 ph1b ph2 ph2b ph1e ph1eb ph2e ph2eb rst rstb nt pb pc nc fa fb dref vdd vss sec_bl
 
 * OFFSET TRIM
-xdac trim0 trim1 trim2 trim3 trim4 dref fa fb nc vdd vss trimdac
+xdac trim0 trim1 trim2 trim3 trim4 dref fa fb nc en vdd vss trimdac
 .ends livbessel

@@ -38,12 +38,12 @@ X1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps
 X2 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ least width, it drives one switch gate
 .ends
 
-.subckt trimdac t0 t1 t2 t3 t4 dref fa fb nc vdd vss
+.subckt trimdac t0 t1 t2 t3 t4 dref fa fb nc en vdd vss
 
 * REFERENCE DIODE
-* The output OTA's tail copy sinks its current here. Fifteen stacks of the unit itself,
-* so the unit current is that copy over fifteen by count.
-Xd dref dref vdd trimdac_unit n=15
+* The output OTA's tail copy sinks its current here. Sixteen stacks of the unit itself,
+* so the unit current is that copy over sixteen by count.
+Xd dref dref vdd trimdac_unit n=16
 
 * BINARY-WEIGHTED BITS
 Xu0 p0 dref vdd trimdac_unit n=1 $ one stack a bit, so every bit draws its own mismatch
@@ -52,13 +52,23 @@ Xu2 p2 dref vdd trimdac_unit n=4
 Xu3 p3 dref vdd trimdac_unit n=8
 Xu4 p4 dref vdd trimdac_unit n=16
 
-* KEEP-ALIVE UNITS
-* One unit always into each summing node. A node left with no current at code 0 or 31 fell
-* toward vss and took hundreds of us to come back, so codes 1 and 30 did not settle as one
-* pole. The two units cancel in the difference, and their mismatch is an offset that the
-* trim removes.
-Xka sa dref vdd trimdac_unit n=1
-Xkb sb dref vdd trimdac_unit n=1
+* KEEP-ALIVE SOURCES
+* A small current always into each summing node. A node left with no current at code 0 or
+* 31 fell toward vss and took hundreds of us to come back, so codes 1 and 30 did not settle
+* as one pole. They cancel in the difference, and their mismatch is an offset that the trim
+* removes, so each is six short segments (about 24 nA at tt) rather than a matched unit.
+Xka1 ka1 dref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0
+Xka2 ka2 dref ka1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+Xka3 ka3 dref ka2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+Xka4 ka4 dref ka3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+Xka5 ka5 dref ka4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+Xka6 sa dref ka5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrs=0
+Xkb1 kb1 dref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0
+Xkb2 kb2 dref kb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+Xkb3 kb3 dref kb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+Xkb4 kb4 dref kb3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+Xkb5 kb5 dref kb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0 nrs=0
+Xkb6 sb dref kb5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrs=0
 
 * COMPLEMENTS
 Xi0 t0 tb0 vdd vss trimdac_inv
@@ -79,12 +89,21 @@ Xb3 sb t3 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 Xa4 sa tb4 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider for sixteen units
 Xb4 sb t4 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* SUMMING DIODES AND 49:11 MIRRORS
+* SUMMING DIODES AND 21:5 MIRRORS
 * The ratio of sink counts sets the DAC's gain alone, never a carry step.
-Xda sa sa vss trimdac_sink n=49
-Xdb sb sb vss trimdac_sink n=49
-Xma ca sa vss trimdac_sink n=11
-Xmb cb sb vss trimdac_sink n=11
+Xda sa sa vss trimdac_sink n=21
+Xdb sb sb vss trimdac_sink n=21
+Xma ca sa vss trimdac_sink n=5
+Xmb cb sb vss trimdac_sink n=5
+
+* POWER-DOWN CLAMPS
+* With en low the reference line is held at vdd and the summing nodes at vss. Left to
+* leakage they floated, and at enable the long stacks turned on from wherever they sat:
+* whole-filter transients stopped with a timestep too small 20 to 50 us after the edge.
+Xien en enb vdd vss trimdac_inv
+Xclr dref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp to vdd when disabled
+Xcla sa enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp to vss when disabled
+Xclb sb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT CASCODES
 Xca fa nc ca vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vth and wide, so the mirror keeps its Vds from the OTA cascode line

@@ -124,7 +124,7 @@ def case_lines(tag, load, code=None):
         for bit in range(5):
             lines.append(f"vt{bit}{p} t{bit}{p} 0 {{{(code >> bit) & 1}*vdd}}")
             bits.append(f"t{bit}{p}")
-        lines.append(f"xdac{p} {' '.join(bits)} dref{p} fa{p} fb{p} nc{p} vdd 0 trimdac")
+        lines.append(f"xdac{p} {' '.join(bits)} dref{p} fa{p} fb{p} nc{p} vdd vdd 0 trimdac")
     return lines
 
 
