@@ -75,6 +75,58 @@ class TableSpice:
         self.closed += 1
 
 
+class SettlingSpice(TableSpice):
+    """Stands in for the ngspice session with an output that settles through one pole: each
+    code change inside a transient leaves `swing` times the change of the settled residual,
+    decaying with `tau`. A swing of +1 approaches from the old level, -1 from the far side."""
+
+    def __init__(self, residual, swing=1.0, tau=procedure.BILINEAR_TAU):
+        super().__init__({})
+        self.residual = residual
+        self.swing = swing
+        self.tau = tau
+        self.now = 0.0
+        self.running = False
+        self.changes = []
+        self.instants = []
+
+    def command(self, text):
+        if text.startswith("source "):
+            self.running = False
+            self.changes = []
+            self.now = 0.0
+        stop = re.match(r"stop when time > (\S+)", text)
+        if stop:
+            self.now = float(stop.group(1))
+        if text.startswith("tran "):
+            self.running = True
+        alter = re.match(r"alter vt(\d) dc = (\d)", text)
+        if alter:
+            before = self.code
+            self.bits[int(alter.group(1))] = int(alter.group(2))
+            if self.running and self.code != before:
+                self.changes.append((self.now, self.residual(before) - self.residual(self.code)))
+            return []
+        meas = re.match(r"meas tran (\S+) find v\((\w+)\) at=(\S+)", text)
+        if meas and meas.group(2) == "out":
+            instant = float(meas.group(3))
+            left = sum(step * math.exp(-(instant - at) / self.tau) for at, step in self.changes)
+            self.reads.append(self.code)
+            self.instants.append((self.code, instant))
+            return [f"stdout {meas.group(1)} = {VCM + self.residual(self.code) + self.swing * left:.9e}"]
+        return super().command(text)
+
+    checked = command
+
+
+def run_settling(residual, swing=1.0, tau=procedure.BILINEAR_TAU):
+    spice = SettlingSpice(residual, swing, tau)
+    bench = procedure.FilterBench(lambda: spice, "unused.sp", procedure.stop_time())
+    lines = []
+    code, readings, results = procedure.trim(bench, report=lines.append)
+    return code, readings, lines, spice
+
+
 def run_table(column):
     spice = TableSpice(residual_table(column))
     bench = procedure.FilterBench(lambda: spice, "unused.sp", procedure.stop_time())
@@ -85,11 +137,15 @@ def run_table(column):
 
 # SEARCH
 
-@pytest.mark.parametrize("column, expected", [("pair_low", 18), ("pair_high", 19)])
-def test_keeps_the_smaller_of_final_code_and_neighbour(column, expected):
+# Code 24 lies 6.9 mV out in pair_low, past the bound at its early read, and 6.3 mV in
+# pair_high, inside it.
+@pytest.mark.parametrize("column, expected, full", [("pair_low", 18, {16, 20, 18, 19}),
+                                                    ("pair_high", 19, {16, 24, 20, 18, 19})])
+def test_keeps_the_smaller_of_final_code_and_neighbour(column, expected, full):
     code, readings, results, spice = run_table(column)
     assert code == expected
-    assert set(readings) == {16, 24, 20, 18, 19}
+    assert set(readings) == full
+    assert set(spice.reads) == {16, 24, 20, 18, 19}
     assert abs(readings[code]) == min(abs(readings[18]), abs(readings[19]))
     summary = procedure.summary(code, readings, results)
     assert summary["code"] == expected
@@ -129,6 +185,96 @@ def test_each_code_is_measured_once():
     assert sorted(calls) == sorted(set(calls))
     assert calls == [16, 24, 20, 18, 19]
     assert readings == {c: (c - 18.25) * 1.2e-3 for c in calls}
+
+
+# EARLY SIGN DECISIONS
+
+def test_far_trial_is_decided_early_and_near_trial_waits():
+    code, readings, lines, spice = run_settling(lambda code: (code - 4.25) * 1.2e-3)
+    assert code == 4
+    reads = {}
+    for trial, instant in spice.instants:
+        reads.setdefault(trial, []).append(instant)
+
+    # Code 8 lies 4.5 mV out, beyond twice the 3.5 mV that the 8-code change leaves at 0.5 ms.
+    changed = reads[16][-1] + procedure.MARGIN
+    assert len(reads[8]) == procedure.READ_PERIODS
+    assert reads[8][0] == pytest.approx(procedure.read_times(changed + procedure.SETTLE_CODE_LEAST)[0])
+    assert 8 not in readings
+    assert "off_c8_mv = 7.3150" in lines
+
+    # Code 4 lies 0.3 mV out and waits for the full settle of both changes.
+    early, full = reads[4][:procedure.READ_PERIODS], reads[4][procedure.READ_PERIODS:2 * procedure.READ_PERIODS]
+    assert early[0] == pytest.approx(procedure.read_times(reads[8][-1] + procedure.MARGIN + procedure.SETTLE_CODE_LEAST)[0])
+    left = (8 * math.exp(-(full[0] - changed) / procedure.BILINEAR_TAU)
+            + 4 * math.exp(-(full[0] - reads[8][-1]) / procedure.BILINEAR_TAU)) * procedure.STEP_BOUND
+    assert left <= procedure.RESOLUTION * (1 + 1e-9)
+    assert readings[4] == pytest.approx(-0.3e-3, abs=procedure.RESOLUTION)
+
+    # The LSB trial and the final pair are always full reads.
+    assert set(readings) == {16, 4, 6, 5}
+    assert len(reads[5]) == procedure.READ_PERIODS
+
+
+def test_early_read_of_a_code_without_change_waits():
+    spice = SettlingSpice(lambda code: 30e-3)
+    bench = procedure.FilterBench(lambda: spice, "unused.sp", procedure.stop_time())
+    bench.start(procedure.TRIM_TEMP, procedure.TRIM_VDD, 16)
+    assert bench.read_early("first", "code 16") is None
+    assert spice.reads == []
+    bench.read("first", "code 16")
+    bench.set_code(24)
+    assert bench.read_early("second", "code 24") == pytest.approx(30e-3)
+    bench.close()
+
+
+@pytest.mark.parametrize("offset, left", [(1e-3, 0.2e-3), (-1e-3, 0.2e-3), (5e-3, 2.4e-3), (-0.2e-3, 0.0)])
+def test_certain_sign_holds_for_every_read_within_the_bound(offset, left):
+    certain = procedure.sign_is_certain(offset, left)
+    assert certain == (abs(offset) > procedure.SIGN_MARGIN * (left + procedure.RESOLUTION))
+    if certain:
+        # The farthest settled level the bound allows, and a full read of it off by the resolution.
+        worst = offset - math.copysign(left + procedure.RESOLUTION, offset)
+        full = worst - math.copysign(procedure.RESOLUTION, offset)
+        assert full * offset > 0
+
+
+def wrong_early_decisions(slope, swing, tau=procedure.BILINEAR_TAU):
+    """Run a sweep of residual lines through the settling stand-in. Returns how many codes were
+    decided early, and the lines on which an early decision, or the chosen code outside a tie
+    within the resolution, differs from settled reads."""
+    decided, wrong = 0, []
+    for offset in np.arange(-3.0, 35.0, 0.37):
+        def residual(code):
+            return (code - offset) * slope
+
+        code, readings, lines, spice = run_settling(residual, swing, tau)
+        figures = dict(line.split(" = ") for line in lines)
+        for trial in set(spice.reads) - set(readings):
+            decided += 1
+            early = float(figures[f"off_c{trial}_mv"]) * 1e-3
+            if early * residual(trial) <= 0 or abs(residual(trial)) <= procedure.RESOLUTION:
+                wrong.append(offset)
+        settled, _ = procedure.binary_search(residual)
+        if code != settled and abs(abs(residual(code)) - abs(residual(settled))) > 2 * procedure.RESOLUTION:
+            wrong.append(offset)
+    return decided, wrong
+
+
+@pytest.mark.parametrize("swing", [1.0, -1.0])
+@pytest.mark.parametrize("slope", [0.9e-3, procedure.STEP_BOUND])
+def test_no_wrong_early_decision_within_the_bound(swing, slope):
+    # A swing of -1 approaches from the far side, the worst case that the bound allows.
+    decided, wrong = wrong_early_decisions(slope, swing)
+    assert decided > 30
+    assert wrong == []
+
+
+def test_slow_pole_outside_the_bound_is_caught():
+    # A pole three times slower than BILINEAR_TAU is beyond the margin, and the sweep must
+    # then find a wrong decision, or the test above could not see one.
+    decided, wrong = wrong_early_decisions(procedure.STEP_BOUND, -1.0, 3 * procedure.BILINEAR_TAU)
+    assert wrong
 
 
 def line_cases():

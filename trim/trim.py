@@ -27,13 +27,20 @@ STRETCH_VDD = 1.8                     # supply of the temperature-only figure
 CLOCK_PERIOD = 25e-6
 CLOCK_RISE = 18.75e-6                 # first rising edge, clk starts low, as in the benches
 EDGE = 10e-9
-SETTLE_ENABLE = 4e-3                  # from the start of a transient: the resets release at 144 us, and at
-                                      # 4 ms six curves lay within 0.063 mV of their settled level (design notes)
+SETTLE_ENABLE = 4e-3                  # from the start of the search transient: the resets release at 144 us, and
+                                      # at 4 ms six curves lay within 0.063 mV of their settled level (design notes)
+SETTLE_CHECK = 4e-3                   # from the start of a check transient
 BILINEAR_TAU = 0.457e-3               # the bilinear section's pole, 348 Hz
 STEP_BOUND = 1.3e-3                   # above the largest code step
 RESOLUTION = 0.05e-3                  # what is left of a code change at a search read
 CHECK_RESOLUTION = 0.01e-3            # and at the check read of the chosen code
-SETTLE_CODE_LEAST = 0.5e-3
+SETTLE_CODE_LEAST = 0.5e-3            # also the early read of a trial code
+# A trial code read early decides its sign only beyond twice the bound on what the code
+# changes can still add, plus the resolution. A full read lies within RESOLUTION of the
+# settled level, so one bound and one RESOLUTION would already give the full read's sign. The
+# factor 2 leaves room for a settle tail up to twice the bound (the last change's pole 2.7
+# times slower than BILINEAR_TAU at its 0.5 ms read) and for the enable settle's 0.063 mV.
+SIGN_MARGIN = 2.0
 READ_PERIODS = 4                      # the reads move less than 2 uV from one period to the next
 READ_LEAD = 0.25e-6                   # read this long before clk rises, at the end of ph2
 PRINT_STEP = 2.5e-6                   # the largest useful step, it sets the maximum step
@@ -55,9 +62,12 @@ class TrimError(RuntimeError):
 
 # SEARCH
 
-def binary_search(measure, bits=BITS):
+def binary_search(measure, bits=BITS, early=None):
     """Successive approximation from the MSB, then the better of the final code and its
-    neighbour across zero. Returns the chosen code and every measured code's offset."""
+    neighbour across zero. A trial above the LSB goes first to early(code), which returns a
+    reading whose sign is certain or None, and to measure(code) only on None. The final code
+    and its neighbour always get measure. Returns the chosen code and every measured code's
+    offset."""
     readings = {}
 
     def read(code):
@@ -68,7 +78,11 @@ def binary_search(measure, bits=BITS):
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if read(trial) < 0:
+        # The LSB trial is the final code or its neighbour, so it is read in full.
+        value = early(trial) if early is not None and bit > 0 and trial not in readings else None
+        if value is None:
+            value = read(trial)
+        if value < 0:
             code = trial
 
     offset = read(code)
@@ -113,6 +127,12 @@ def read_times(start):
     first = math.ceil((start + READ_LEAD - CLOCK_RISE) / CLOCK_PERIOD)
     first = max(first, 0)
     return [CLOCK_RISE + (first + k) * CLOCK_PERIOD - READ_LEAD for k in range(READ_PERIODS)]
+
+
+def sign_is_certain(offset, left):
+    """True when a read taken while the code changes may still add up to `left` has the sign
+    of the settled offset, and so of a full read."""
+    return abs(offset) > SIGN_MARGIN * (left + RESOLUTION)
 
 
 def code_settle(change, resolution=RESOLUTION):
@@ -331,8 +351,9 @@ class FilterBench:
         self.vdd = None
         self.time = 0.0
         self.ready = 0.0
-        self.change = 0
-        self.changed_at = 0.0
+        self.changed_at = None
+        self.residue = 0.0            # bound on what the code changes still add, at residue_at
+        self.residue_at = 0.0
         self.running = False
 
     def load(self):
@@ -352,7 +373,7 @@ class FilterBench:
             self.spice.close()
             self.spice = None
 
-    def start(self, temp, vdd, code):
+    def start(self, temp, vdd, code, settle=SETTLE_ENABLE):
         """A fresh transient at temp, starting at vdd with code, up to the end of the enable settle."""
         if self.spice is None or self.running:
             self.load()
@@ -361,23 +382,46 @@ class FilterBench:
         self.spice.checked(f"alter vsup dc = {vdd}")
         self.vdd = vdd
         self.time = 0.0
-        self.ready = SETTLE_ENABLE
-        self.change = 0
-        self.changed_at = 0.0
+        self.ready = settle
+        self.changed_at = None
+        self.residue = 0.0
+        self.residue_at = 0.0
 
     def _apply_code(self, code):
         for bit in range(BITS):
             self.spice.checked(f"alter vt{bit} dc = {(code >> bit) & 1}")
         self.code = code
 
+    def left(self, instant):
+        """Bound on what the code changes of this transient still add at instant."""
+        return self.residue * math.exp(-(instant - self.residue_at) / BILINEAR_TAU)
+
     def set_code(self, code, resolution=RESOLUTION):
-        """Set the code, and read no earlier than the last change has settled to resolution."""
+        """Set the code, and read no earlier than every change has settled to resolution.
+        The changes all settle through the one pole, so their bounds add up to one."""
         if code != self.code:
-            self.change = code - self.code
+            self.residue = self.left(self.time) + abs(code - self.code) * STEP_BOUND
+            self.residue_at = self.time
             self.changed_at = self.time
             self._apply_code(code)
-        if self.change:
-            self.ready = max(self.ready, self.changed_at + code_settle(self.change, resolution))
+        if self.changed_at is not None:
+            settle = self.residue_at + BILINEAR_TAU * math.log(self.residue / resolution)
+            self.ready = max(self.ready, self.changed_at + SETTLE_CODE_LEAST, settle)
+
+    def read_early(self, name, label):
+        """Offset read SETTLE_CODE_LEAST after the last code change, or None when the sign is
+        not certain yet or no code changed in this transient."""
+        if self.changed_at is None:
+            return None
+        times = read_times(max(self.changed_at + SETTLE_CODE_LEAST, self.time))
+        if times[0] >= self.ready:
+            return None
+        offset = self.read(name, label, times)
+        left = self.left(times[0])
+        certain = sign_is_certain(offset, left)
+        self.spice.checked(f"echo early read of {label} at {times[0] * 1e3:.4f} ms: {offset * 1e3:.4f} mV,"
+                           f" {left * 1e3:.4f} mV left, {'decided' if certain else 'waits'}")
+        return offset if certain else None
 
     def advance(self, until):
         # `delete all` also drops the save list, so it is given again with each breakpoint.
@@ -391,9 +435,10 @@ class FilterBench:
             self.running = True
         self.time = until
 
-    def read(self, name, label):
+    def read(self, name, label, times=None):
         """Settled offset (out minus vcm) in volts, averaged over READ_PERIODS reads at the end of ph2."""
-        times = read_times(max(self.ready, self.time))
+        if times is None:
+            times = read_times(max(self.ready, self.time))
         self.advance(times[-1] + MARGIN)
         total = 0.0
         for index, instant in enumerate(times):
@@ -409,7 +454,8 @@ class FilterBench:
 def stop_time():
     """A transient end beyond any schedule the procedure can ask for."""
     reads = (READ_PERIODS + 2) * CLOCK_PERIOD
-    return SETTLE_ENABLE + (BITS + 2) * (code_settle(1 << BITS) + reads) + 1e-3
+    change = code_settle(2 << BITS, CHECK_RESOLUTION) + 2 * reads
+    return max(SETTLE_ENABLE, SETTLE_CHECK) + (BITS + 2) * change + 1e-3
 
 
 def trim(bench, report=print):
@@ -418,21 +464,35 @@ def trim(bench, report=print):
     stepped inside a transient kicks every integrator, and the output rings for more than
     4 ms, longer than an enable settle."""
     bench.start(TRIM_TEMP, TRIM_VDD, 1 << (BITS - 1))
+    first = {}
 
     def measure(code):
         bench.set_code(code)
         offset = bench.read(f"off_c{code}", f"code {code}")
-        report(f"off_c{code}_mv = {offset * 1e3:.4f}")
+        first.setdefault(code, offset)
         return offset
 
-    code, readings = binary_search(measure)
+    def early(code):
+        bench.set_code(code)
+        offset = bench.read_early(f"early_c{code}", f"code {code}")
+        if offset is not None:
+            first.setdefault(code, offset)
+        return offset
+
+    code, readings = binary_search(measure, early=early)
+
+    # Search figures
+    # A code decided early and never read in full prints its early read, good only for its sign.
+    for trial, offset in first.items():
+        report(f"off_c{trial}_mv = {readings.get(trial, offset) * 1e3:.4f}")
+
     results = {}
     for temp in CHECK_TEMPS:
         for vdd in CHECK_SUPPLIES:
             if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
                 bench.set_code(code, CHECK_RESOLUTION)
             else:
-                bench.start(temp, vdd, code)
+                bench.start(temp, vdd, code, SETTLE_CHECK)
             tag = f"t{temp}_v{round(vdd * 100)}".replace("-", "m")
             offset = bench.read(f"res_{tag}", f"code {code} at {temp} C and {vdd} V")
             report(f"res_{tag}_mv = {offset * 1e3:.4f}")
