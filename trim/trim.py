@@ -29,7 +29,10 @@ CLOCK_RISE = 18.75e-6                 # first rising edge, clk starts low, as in
 EDGE = 10e-9
 SETTLE_ENABLE = 4e-3                  # from the start of the search transient: the resets release at 144 us, and
                                       # at 4 ms six curves lay within 0.063 mV of their settled level (design notes)
-SETTLE_CHECK = 4e-3                   # from the start of a check transient
+# A check transient is read 0.5 ms sooner. Against reads at 4 ms, the reads at 3.5 ms moved by
+# up to 0.085 mV at 1.8 V and 0.10 mV at the other supplies, below a tenth of the margins
+# (design notes, Trim procedure).
+SETTLE_CHECK = 3.5e-3                 # from the start of a check transient
 BILINEAR_TAU = 0.457e-3               # the bilinear section's pole, 348 Hz
 STEP_BOUND = 1.3e-3                   # above the largest code step
 RESOLUTION = 0.05e-3                  # what is left of a code change at a search read
