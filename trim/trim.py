@@ -422,8 +422,9 @@ class FilterBench:
         offset = self.read(name, label, times)
         left = self.left(times[0])
         certain = sign_is_certain(offset, left)
-        self.spice.checked(f"echo early read of {label} at {times[0] * 1e3:.4f} ms: {offset * 1e3:.4f} mV,"
-                           f" {left * 1e3:.4f} mV left, {'decided' if certain else 'waits'}")
+        # echo drops commas
+        self.spice.checked(f"echo early read of {label} at {times[0] * 1e3:.4f} ms is {offset * 1e3:.4f} mV"
+                           f" with {left * 1e3:.4f} mV left so the code {'is decided' if certain else 'waits'}")
         return offset if certain else None
 
     def advance(self, until):
