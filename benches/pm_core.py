@@ -41,8 +41,8 @@ SERIES_OHM = {
 # LINE LOADS
 # Every OTA but the core's own two, which the extraction carries. The four biquad OTAs have
 # four tail units each (xmtail1 to xmtail4 in cells/ota.spice). The bilinear OTA
-# (cells/ota_trim.spice) has strings of eight reference units under an lvt top device: 32
-# for its tail and 8 for the trim DAC's reference copy. Each OTA also puts two gates on pb,
+# (cells/ota_trim.spice) has strings of ten reference units under an lvt top device: 40
+# for its tail and 10 for the trim DAC's reference copy. Each OTA also puts two gates on pb,
 # pc and nc.
 OTA_TAILS = {
     "lq2_ota1": 4,
@@ -50,8 +50,8 @@ OTA_TAILS = {
     "lq1_ota1": 4,
     "lq1_ota2": 4,
 }
-OUTPUT_STRINGS = {"tail": 32, "copy": 8}
-STRING_UNITS = 8
+OUTPUT_STRINGS = {"tail": 40, "copy": 10}
+STRING_UNITS = 10
 DAC_CASCODES = 2        # Xca and Xcb in cells/trimdac.spice, on nc
 NT_UNIT_COPIES = 5      # xmpbn1-4 and xmsdn in cells/bias.spice
 
@@ -122,7 +122,7 @@ def line_loads():
     for index in range(DAC_CASCODES):
         lines += [mos(f"xdac_cas{index + 1}", "vdd", "nc", f"dac_c{index + 1}", "vss", NFET_LVT, 8, 1),
                   mos(f"xdac_mir{index + 1}", f"dac_c{index + 1}", f"dac_c{index + 1}", "vss", "vss",
-                      NFET, 0.5, 20, "ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5")]
+                      NFET, 0.5, 20, "ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8")]
 
     lines += ["* BIAS GATES ON THE LINES",
               "* The last unit copy is xmsdn, which sinks the start-up pull-ups.",

@@ -89,12 +89,12 @@ Xb3 sb t3 p3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 Xa4 sa tb4 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wider for sixteen units
 Xb4 sb t4 p4 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* SUMMING DIODES AND 21:5 MIRRORS
+* SUMMING DIODES AND 34:8 MIRRORS
 * The ratio of sink counts sets the DAC's gain alone, never a carry step.
-Xda sa sa vss trimdac_sink n=21
-Xdb sb sb vss trimdac_sink n=21
-Xma ca sa vss trimdac_sink n=5
-Xmb cb sb vss trimdac_sink n=5
+Xda sa sa vss trimdac_sink n=34
+Xdb sb sb vss trimdac_sink n=34
+Xma ca sa vss trimdac_sink n=8
+Xmb cb sb vss trimdac_sink n=8
 
 * POWER-DOWN CLAMPS
 * With en low the reference line is held at vdd and the summing nodes at vss. Left to

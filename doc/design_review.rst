@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 Findings 1 to 13 and the minor findings m1 to m6 come from that review, R2-1 and
-R2-2 from a second reading of the plan, and findings 14 to 16 with m7 to m9 from a
-review of the first transistor cut. Each row gives the failing case, its
+R2-2 from a second reading of the plan, findings 14 to 16 with m7 to m9 from a
+review of the first transistor cut, and findings 17 to 21 with m10 to m13 from a
+review of the second and third cuts. The trim chain set by counts, which replaced
+the fix of finding 14, was reviewed again before it landed: R3-1 to R3-5. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it now. "Not yet run" means
 exactly that: the fix is in the plan or the circuit, but no run has shown it.
 
@@ -125,8 +127,8 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
    * - 14
      - The trim step follows absolute temperature (+19% and -16%), so a near full-scale correction of an offset that holds still leaves about 2.2 mV at 85 C.
      - serious
-     - The DAC reference adds Vbe over a res_high_po resistor to copies of the reference unit, so the step holds still over temperature. The random OTA offset holds still too (``otaoff``: 0.794, 0.780, 0.776 mV at -20, 27, 85 C).
-     - ``trimref`` design bench (reference over gm within +1.5% of its 27 C value at every corner); ``trimdac`` at tt over temperature (mean step +0.3% and +1.5%); ``trim`` bench in CI on nine draws (trimmed_offset 0.145 to 0.605 mV in the clean-clone runs of commits 6182b0e and 855e8b5); ``trim15`` design case (make trim-offset-case). Supply term: ``offset`` bench started at each supply, -0.71 and +0.04 mV after a trim at 1.8 V, not changed in this cut.
+     - Replaced by the fix of finding 17. The Vbe-over-R reference held the step still over temperature (``trimref``: within +1.5% from -20 to 85 C) but did not follow the beta multiplier's mismatch or the process, so the reach missed at two corners without mismatch. The step now follows absolute temperature again (-10.1% and +14.1% at tt), which the offset budget carries as about 1.3 mV at 85 C on a 10 mV correction.
+     - ``trim`` bench in CI on nine draws (trimmed_offset); ``trim15`` design case at three corners (make trim-offset-case), figures in the design notes, Trim step by count. The ``trimref`` bench went with the Vbe cell.
    * - 15
      - Units of 96 um2 match to 0.32 to 0.45%, so the DAC uses its whole step window.
      - serious
@@ -152,3 +154,73 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - minor
      - ``make crossings``: each block's shortest bench at ss_cold, ff at 1.62 V and 85 C, and passives against transistors.
      - ``benches/crossings.toml``, every bench of ``make crossings`` run at the three crossings and ss_cold; figures in the design notes. The wake bench needed gmin 1e-11 to find its operating point at ff, 1.62 V, 85 C.
+   * - 17
+     - The trim step is not set by ratios: the model's mean step is 1.066, 1.107 and 1.147 mV at ss_cold, tt and ff_hot, so the reach misses at two corners with no mismatch; the Vbe-over-R part does not follow the beta multiplier's mismatch (about 2% of the step, 1 sigma) and the DAC reference left 0.15 V at ss_cold and 1.62 V (2.4% over supply).
+     - serious
+     - The output OTA's tail (40 strings of ten reference units under an lvt top device) and the DAC reference copy (10 such strings) are counted copies of the bias reference unit; the DAC's reference diode is 16 stacks of its own unit; 34:8 summing mirrors; no Vbe part. The copy cannot sit at the tail's drain voltage (the long pfet units leave ``dref`` at 0.25 V at ss_cold, 27 C), so its top device holds the ratio within 0.04% over supply instead.
+     - ``make trimgain-bench``: mean step 1.1434 mV at tt, 1.1361 to 1.1533 mV over ss_cold and ff_hot at 1.62 and 1.98 V (+-0.75%), 0.53% (1 sigma) over 30 draws. ``trimdac`` bench on nine draws: reach 18.095 mV and largest step 1.1902 mV at worst (``signoff sim``), and in CI; ``trim`` bench in CI (trimmed_offset).
+   * - 18
+     - Drawing the core moved C1 against C3 by 0.8% (+0.07 dB), and step_gain went from 0.013 to 0.086 dB at tt.
+     - serious
+     - Paired capacitors wired alike in ``layout/sec_hq.tcl`` (every top net along every channel, vss next to the plates, bottom plates on metal1 under their columns, a metal4 vss shield in each row gap).
+     - ``make ratios``: every extracted ratio within 0.2% (least margin C1/CA, -0.171%); step_gain 0.0118, 0.0118 and 0.0111 dB at tt, ss_cold and ff_hot (``signoff sim`` step runs), and in CI.
+   * - 19
+     - pm_core biased the drawn core from the bias schematic and loaded it with lq1's schematic, so the row was held to the schematic.
+     - moderate
+     - Bench currents into kit diodes of the bias's own geometry, with the nt line's measured source resistance (216.5 kohm at tt, twice the 110 kohm estimated) and every other gate on the lines; lq1's input in ph1 as kit devices with its virtual ground as a resistance.
+     - ``signoff run signoff/sec_hq.toml`` in CI, the row labelled extracted; side by side with the old bench within 0.23 deg at three corners.
+   * - 20
+     - The trim chain drew 3.95 uA to deliver 0.14 uA, and the enabled power rose to 41.35 uW.
+     - moderate
+     - The chain set by counts draws 0.98 uA at tt (reference copy 317 nA, 31 units, two keep-alive sources). The pb line stays at four units: at a quarter of a folding source it slewed 45 pF of gates for about 80 us and bias_startup reached 83.6 us at ss_cold.
+     - ``power`` bench: 36.02 uW at tt (``signoff sim``), and in CI; operating point of the trimgain deck for the branch currents.
+   * - 21
+     - CI took 327 CPU minutes as reported (246 of user and system time), about 125 to 165 minutes on 2 cores, over the 120-minute limit.
+     - serious for landing
+     - Tried: the trim checks as one transient a temperature with the supply stepped in place (moved readings by up to 0.65 mV and saved 1 to 2%, so not kept); sign-only search decisions and a shorter enable settle for the check transients; the trapezoidal rule for the trimdac bench (moved the largest step by more than a tenth of its margin, not kept). CICPUFIX
+     - README CPU table from the clean-clone run. CICPUSTATUS
+   * - m10
+     - The input pairs of the drawn core had no end dummies.
+     - minor
+     - End dummies, every terminal on vss.
+     - LVS in ``signoff run signoff/sec_hq.toml`` (the dummies drop out).
+   * - m11
+     - The model takes the drawn core's two OTAs from the schematic OTA's block simulation.
+     - minor
+     - Said in the datasheet; to be replaced by the drawn OTA's parameters once every section is drawn.
+     - Not yet run.
+   * - m12
+     - The Vbe cell was a second self-biased loop with no start-up probe.
+     - minor
+     - Removed with finding 17.
+     - Read in ``cells/bias.spice``.
+   * - m13
+     - 232 of 1,036 units are phase-margin loads and the drawn core places a unit every 10.5 by 6.6 um; the macro estimate is about 0.23 mm2 against 0.12.
+     - minor
+     - Compensation inside the OTA, a tighter array and a unit chosen from the noise and mismatch margins, before the other sections are drawn.
+     - Not yet run.
+   * - R3-1
+     - The step follows absolute temperature (-10.1% at -20 C, +14.1% at 85 C), so a near full-scale correction made at 27 C is off at 85 C: the 15 mV held-input case at ff_hot without mismatch read 2.80 mV over temperature and supply and 2.62 mV at 1.8 V, over the 2 mV stretch row; at code 0 or 31 about 3.6 mV is estimated against 4.
+     - moderate
+     - None in the circuit: the plan accepts a step that follows absolute temperature in exchange for one set by counts. The binding row is shown on nine draws in CI; the stretch row is printed and gates nothing.
+     - ``trim15`` at three corners (make trim-offset-case), figures in the design notes; ``trim`` in CI.
+   * - R3-2
+     - trim_step passed at ff_hot by 1.8 uV on one draw, inside the trimdac bench's own reading error (single steps up to 1.5% from the follower's DC transfer at tt without mismatch).
+     - moderate
+     - Cause not found: holding codes 3 ms moved two steps by -0.2% and -0.9%, and the DAC's nodes settle in 150 us. The step was lowered 1.2% by count, so the largest step of nine draws is 1.1902 mV and the least reach 18.095 mV.
+     - ``trimdac`` bench in CI; design notes, Trim step by count.
+   * - R3-3
+     - The DAC settled 190 to 270 us after enable, long after the OTA tails (22 to 43 us).
+     - moderate
+     - Power-down clamps on ``dref`` and the summing nodes (they also fixed the whole-filter benches' start). A boost gated by rst broke the operating point at ss_cold and was taken out, so the DAC settles 292, 354 and 241 us after enable at tt, ss_cold and ff_hot, inside the filter's own settling from reset. No locked row covers it.
+     - ``wake`` bench prints wake_dac_us.
+   * - R3-4
+     - The trim chain drew 1.015 uA at tt against 1 uA.
+     - minor
+     - Sixteen reference stacks (units at 19.8 nA) and six-segment keep-alive sources: 0.98 uA.
+     - Operating point of the trimgain deck at tt.
+   * - R3-5
+     - The mean step at tt sat at 1.1511 mV, under its 1.155 mV floor.
+     - minor
+     - Sixteen stacks and 21:5 mirrors by count gave 1.1563 mV (trimgain). The carry of one ff_hot draw then read 1.204 mV, so the step now sits 1.2% lower by count (34:8): 1.1434 mV at tt, under the 1.155 mV floor planned, with both rows met on all nine draws.
+     - ``make trimgain-bench``.

@@ -178,6 +178,40 @@ and an lvt mirror, with its own start-up and clamps) to copies of the reference 
 - The wake bench probed the HQ tail devices by their schematic names, which the flat
   extracted netlist does not have.
 
+- Paired capacitors are now wired alike: every channel carries every top net over the full
+  height with vss next to the plates, the virtual ground and switched plate join above the
+  array, bottom plates drop to metal1 under their columns, and a metal4 vss shield runs in
+  every row gap. `make ratios` (extracted netlist, coupling between a capacitor's own two
+  nets counted) gives every ratio within 0.2%: C1/C3 -0.020% (was +0.808%), C3/CA -0.151%
+  (-1.022%), CF/CB -0.070% (-0.529%), the least margin C1/CA at -0.171%. step_gain came to
+  0.0118, 0.0118 and 0.0111 dB at tt, ss_cold and ff_hot (`signoff sim ... step`, one run
+  each), and the core grew from about 65,000 to 69,624 um2. Both input pairs have end dummies
+  with every terminal on vss, and the script writes only the cells it drew.
+- The first ratios bench counted coupling from a left plate to its virtual ground as part of
+  that capacitor. That charge returns in the next phase, so it leaves the DC gain alone; only
+  coupling between a capacitor's own two nets counts.
+- Tracks two apart on the bus still coupled: l1 carried 1.5 fF a unit more than l3, because r1
+  and l1 sat two tracks apart over about 90 um with no track between. Full-width tracks (vdd,
+  v1) now lie between top-plate and left-plate tracks, and the left-plate switches sit ahead
+  of the top-plate and reset switches.
+- CA sat 0.19 fF a unit above C1 and C3 from top-plate coupling to CC in the rows above and
+  below (0.17 fF a pair). The metal4 shield removes it. Turning CC's units brought a MIM edge
+  within 1.34 um of a far track (capm.11), so that channel is 0.7 um wider, and the bottom
+  plate's via2 keeps 0.1 um off the MIM layer (capm.8).
+- pm_core now judges the drawn core alone: bench currents into kit diodes of the bias's own
+  geometry (xmref, xmpbd, the pc and nc self-cascodes), the gate load of the four biquad OTAs,
+  the output OTA's strings and the DAC's cascodes as kit devices, and lq1's input in ph1 as a
+  kit switch and capacitor. The bias line currents and impedances come from
+  `signoff sim benches/pm_core_lines.toml lines`. Side by side with the earlier bench (which
+  used the bias and lq1 schematics) the margins moved by 0.13, 0.23 and 0.21 deg at tt,
+  ss_cold and ff_hot, and signoff labels the row extracted.
+- The nt line's source resistance is 216.5 kohm at 10 Hz at tt (235.5 at ss_cold, 197.7 at
+  ff_hot), about twice the 110 kohm first estimated, because the beta multiplier's loop raises
+  it above the diode's 146 kohm; a series resistor in the bench makes up the difference.
+- Tied to vcm, the far plate of lq1's unswitched feed-in cost the output OTA 5.6 deg at tt:
+  near 250 kHz lq1's second virtual ground is a resistance of about 1/(k gm), 70.3 kohm at tt,
+  so the bench puts that resistance there.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench at ss_cold and at three crossings:
@@ -471,6 +505,36 @@ step. The bench's window was not changed, and it was not run at tt in this chang
   correction. The runs were stopped before the -20 C, 1.98 V and the 85 C check points, to
   leave the machine to the clean-clone CI run, so those points were not read.
 
+- One transient a temperature with the supply stepped in place (1.8, 1.62, then 1.98 V, each
+  read 3.75 ms after its step) was tried against the fresh check transients, side by side on
+  sample 1 at tt, ff_hot and ss_cold (the circuit of 3c99d49). It chose the same codes but
+  moved the readings after a step by up to +0.65 mV (ss_cold, 85 C, 1.98 V; offset_mv 0.145
+  to 0.604 mV), over a tenth of the margin (0.37 to 0.39 mV), and saved 1 to 2% of the
+  iterations (1,273,499 to 1,262,334 at ss_cold). A supply step rings the filter for longer
+  than an enable settle: a trial at tt, code 18, came within 0.05 mV of the fresh transient's
+  reading only 5.5 ms after a 0.18 V step, and a ramp or a stiffer vcm source did not help
+  (1 to 3 mV left 4 ms after the step). A fresh check transient of 4.09 ms already costs about
+  what 3.75 ms of settling costs inside a longer one, so the fresh transients stay.
+
+- The search now decides a trial code on an early read, 0.5 ms after its change, when the
+  reading exceeds twice the bound on what the code changes of that transient can still
+  contribute (each change times 1.3 mV times exp(-t/0.457 ms), summed) plus the read
+  resolution; otherwise it waits for the full settle as before. Measured against the full
+  reads, what was left of the settle at the early read was 0.30 to 0.33 of the bound (tt
+  and ff_hot, three draws). On those draws, which ended near mid-scale, no trial was decided
+  early, so the rule saves nothing on small offsets; the 15 mV held-input case is where it
+  can.
+- The check transients are read 3.5 ms after their start instead of 4 ms. Read at every
+  0.25 ms from 2 to 4 ms, the readings moved by 0.052 to 0.075 of their margin at 3.5 ms and
+  0.145 to 0.219 at 3.25 ms (tt and ff_hot sample 1, ff_hot sample 2), so 3.5 ms was kept.
+  Side by side on tt samples 1 and 2 and ff_hot sample 1 (the circuit of 9c965f7) the codes
+  were the same and the largest move was 0.053 of a margin (offset_temp_mv, -0.067 mV); the
+  iterations fell by 8.6% (1,212,533 to 1,108,190 at tt sample 1).
+- Two hazards met there: a reading at 4 ms still moved 0.03 to 0.04 mV a 0.25 ms at 1.62 V
+  (ff_hot sample 2), so the enable settle's 0.063 mV no longer holds on every check point,
+  and extra stops inside a transient moved the same 4 ms reading by up to 0.12 mV, so
+  settles are compared on runs without extra stops.
+
 ## Trim reach
 
 trim_reach and trim_step share a window of 6% on the mean step. The `trimdac` bench on
@@ -543,6 +607,120 @@ nine draws at 27 C (reach in mV, largest step in mV):
   give xmref, xmbeta and the tails four times the area (with a start-up that still finds
   its operating point) in the next drawing of the core. A trimdac draw now costs 272 to
   304 CPU s with nine draws sharing 8 cores.
+
+## Trim step by count
+
+The third cut's mean step came to 1.066, 1.107 and 1.147 mV at ss_cold, tt and ff_hot (model,
+no mismatch), so the reach missed at two corners before any mismatch. The step is now a ratio
+of device counts. The output OTA (`cells/ota_trim.spice`) has a tail of 40 strings, each ten
+bias reference units (nfet W 4 L 2 on nt) in series under an lvt top device. Ten strings of
+the same kind beside it sink the DAC reference Ir from `dref`. The DAC's reference diode is
+sixteen stacks of its own unit (pfet W 1.1, thirteen L 20 segments), its units carry Ir/16,
+and the two summing nodes are mirrored 34:8 onto the folding nodes. So Iu/Itail =
+(10/40)/(16 x 34/8) and the beta multiplier's current cancels from s = 2 Iu G/gm. The Vbe cell
+and the bias's reference copies are gone. Figures below are `signoff sim` runs at 27 C.
+
+| figure (trimgain bench, output-referred with G = 2.031) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| mean step at 1.62, 1.8, 1.98 V (mV) | 1.1377, 1.1369, 1.1361 | 1.1440, 1.1434, 1.1428 | 1.1533, 1.1529, 1.1524 |
+| mean step at -20, 27, 85 C, 1.8 V (mV) | | 1.0280, 1.1434, 1.3051 | |
+
+- Over 30 draws at tt (`make trimgain-bench`) the mean step spreads 0.53% (1 sigma, 1.1343 to
+  1.1543 mV) and the 15-16 carry 1.2%; the bench estimates that all 30 draws pass both rows.
+  Between ss_cold and ff_hot at 1.62 and 1.98 V the step spans 1.1361 to 1.1533 mV, which is
+  +-0.75% about its centre, at the budget's edge.
+- The mean step at tt sits at 1.1434 mV, 1% under the 1.155 to 1.165 mV planned for it. Centred
+  there (attempts 3 to 5 below), one draw at ff_hot read a 15-16 carry of 1.204 to 1.210 mV on
+  every netlist, about 3% above its mean step, while the least reach of nine draws was 18.30 to
+  18.43 mV. Lowering the step by 1.2% by count (34:8 mirrors against 21:5) splits the two
+  rows' margins about evenly.
+- The trim chain draws 0.98 uA at tt (Ir 317 nA, 31 units at 19.8 nA, two keep-alive
+  sources at 23.8 nA), and `power` reads 36.0 uW at tt against 41.35 uW before.
+- The plan asked for the copy at the tail's drain voltage, through a replica of the input
+  device. Long pfet units need 1.35 to 1.43 V of source-gate voltage at ss_cold and 1.62 V
+  (pfet W 1.1, 13 segments, 20 nA: 1.426 V at -20 C), so `dref` sits at 0.25 V at 27 C and
+  about 0.23 V at -20 C, under the tail's 0.36 V, and no replica fits. The regular pfet's
+  threshold is near 1 V there, and the lvt pfet matches 1.9 times worse for its area
+  (sw_mm_vth0 10.9 against 5.9 mV um), so the units stay regular pfets and the copy strings
+  sit under 0.4 V of drain headroom.
+- The copy strings first had no top device, and the copy-to-tail ratio moved 0.8% between
+  1.62 and 1.98 V at tt (0.2486 to 0.2506): the copy's drain follows the supply, the tail's
+  follows vcm. A W 16 L 8 top device cut that to 0.18% but added 3,800 um2 of gate to nt. An
+  lvt W 4 L 2 top device (a self-cascode) gives 0.04% (0.24992 to 0.25003).
+- Six units a string (24 and 6 strings) gave 0.66% (1 sigma) over 30 draws at tt. Removing
+  mismatch group by group (mult 10,000 in a scratch copy, as for the Trim reach table): the
+  tail and copy strings 0.43%, the DAC units and sinks 0.31%, the input pair, the OTA's
+  mirrors and the bias nothing measurable. Eight units a string (32 and 8) gave 0.54%. Once
+  the DAC's clamps were in, the same 30 seeds drew other samples and gave 0.69%, with the
+  keep-alive sources' mismatch removed too (0.69%), so the spread itself is only known to
+  about +-15% from 30 draws. Ten units a string (40 and 10) give 0.53% on those seeds, and
+  bias_startup 42.5, 57.5 and 26.5 us at tt, ss_cold and ff_hot.
+- The pb line first ran at a quarter of a folding source (one reference unit into a W 7 L 14
+  diode), as the plan allowed where mismatch does. bias_startup then read 63.2 us at tt and
+  83.6 us at ss_cold: the line slews the gates of fourteen folding sources (about 45 pF) from
+  0.3 uA, so the OTAs turned on about 80 us after the supply and kicked the reference. Back
+  at four units into a full diode it reads 33.7, 44.7 and 22.2 us at tt, ss_cold and ff_hot
+  with the eight-unit strings on nt (12.5, 19.1 and 7.7 us before them).
+- Summing sinks of ten L 20 segments (about 50 pF on each summing node) made the trimdac
+  bench's fit fail (rms residual 22 uV against 10). Four segments brought it to 10.85 uV,
+  still failing at code 1: with no unit on a summing node at code 0 the node falls toward vss,
+  and a single unit takes hundreds of us to lift it. A keep-alive source into each summing
+  node at every code fixed it (0.2 to 1.7 uV). The two cancel in the difference, and their
+  mismatch is an offset that the trim removes, so each is six short W 0.42 segments rather
+  than a matched unit (23.8 nA at tt against 48 nA for three segments).
+- The trimgain and trimdac benches stopped with a timestep too small 35 to 55 us after the
+  enable edge on some runs with the long DAC stacks. Both now start with en high, as the
+  trim procedure does. The whole-filter benches (step, power, wake) then stopped the same way
+  at tt and ss_cold 20 to 50 us after enable, with the DAC's reference and summing nodes
+  floating on leakage in power-down. The DAC now takes en and clamps `dref` to vdd and the
+  summing nodes to vss while it is low; with that every corner runs. A long device gated by
+  rst to speed the reference line during the reset hold broke the operating point of the
+  trimgain bench at ss_cold (its inner nodes floated with rst low) and, moved to the top,
+  still stopped `power` at ss_cold 12 us after enable, so it was taken out.
+- The reference line slews from vdd across about 110 pF of gate on Ir alone, so the DAC
+  current settles 286 us (tt) and 344 us (ss_cold) after enable (`wake`, wake_dac_us), after
+  the integrators' release at 149 us. The trim correction therefore reaches the output over
+  the first 0.5 ms or so, inside the 4.75 ms that the filter takes to settle from reset. The
+  wake bench now averages its final currents over 0.9 to 1 ms.
+- Centring, all at 27 C (trimdac bench; no mismatch unless stated). Each attempt changed the
+  netlist and so drew other mismatch samples:
+
+  | attempt | DAC reference, mirrors | tt | ss_cold | ff_hot |
+  |---|---|---|---|---|
+  | 1 | 15 stacks, 31:7 | 3 draws: mean 1.169 to 1.187, largest step 1.182 to 1.206 | | |
+  | 2 | 15 stacks, 27:6 | 1.1511 | 1.1426 | 1.1633 |
+  | 3 | 15 stacks, 49:11 | 1.1631; draws: reach 18.57 to 18.87, largest step 1.176 to 1.199 | 1.1545; reach 18.43 to 18.72, largest 1.164 to 1.191 | 1.1755; reach 18.76 to 19.07, largest 1.184 to 1.210 (sample 1, its 15-16 carry) |
+  | 4 | 16 stacks, 21:5 | draws: reach 18.44 to 18.76, largest 1.167 to 1.193 | reach 18.30 to 18.62, largest 1.155 to 1.184 | reach 18.63 to 18.96, largest 1.175 to 1.204 (sample 1, 15-16) |
+  | 5 | as 4, with clamps and keep-alive sources | 1.1561; draws: reach 18.48 to 18.77, largest 1.177 to 1.193 | reach 18.34 to 18.62, largest 1.162 to 1.185 | 1.1683; reach 18.67 to 18.96, largest 1.179 to 1.205 (sample 1, 15-16) |
+  | 6 | as 5, 34:8, ten units a string | draws: reach 18.23 to 18.55, largest 1.165 to 1.179 | reach 18.10 to 18.41, largest 1.145 to 1.171 | reach 18.42 to 18.74, largest 1.160 to 1.190 (sample 1) |
+
+  Attempt 6 meets both rows on all nine draws (`signoff sim signoff/livbessel.toml trimdac`,
+  the netlist of this commit): least reach 18.095 mV (ss_cold, sample 3), largest step
+  1.1902 mV (ff_hot, sample 1).
+
+- The trimdac bench reads single steps up to about 1.5% away from the follower's DC transfer
+  at the same corner (tt, no mismatch: 0-1 +1.5%, 2-3 +0.9%, 7-8 -1.3%), so a carry step on
+  the section carries that much reading error beside the units' own 1.2% (1 sigma, 15-16,
+  30 trimgain draws at tt). Holding codes 1 to 3 for 3 ms instead of 0.8 ms moved the 1-2 and
+  2-3 steps by -0.2% and -0.9%; the DAC's own nodes settle within 150 us of a code change,
+  and the cause of the rest was not found. The trapezoidal rule halves the bench's
+  iterations (287,075 against 566,051 at tt) but moved the largest step by +0.0093 mV at
+  ff_hot, more than a tenth of its 0.024 mV margin, so the bench keeps Gear.
+- The step follows absolute temperature, as the plan accepts: -10.1% at -20 C and +14.1% at
+  85 C at tt (table above), the same within 0.3 points at ss_cold and ff_hot. A correction of
+  n codes made at 27 C is off by about 0.14 n steps at 85 C. The 15 mV held-input case
+  (`make trim-offset-case`, no mismatch, on attempt 5's netlist) chose code 3 at every
+  corner and left, in mV:
+
+  | corner | 27 C, 1.8 V | -20 C, 1.8 V | 85 C, 1.8 V | 85 C, 1.98 V | offset_mv | offset_temp_mv |
+  |---|---|---|---|---|---|---|
+  | tt | 0.052 | 1.323 | -2.240 | -2.282 | 2.282 | 2.240 |
+  | ss_cold | 0.206 | 1.360 | -2.068 | -2.155 | 2.155 | 2.068 |
+  | ff_hot | -0.236 | 1.045 | -2.423 | -2.599 | 2.599 | 2.423 |
+
+  A correction of 12.5 steps moves by about +1.3 mV at -20 C and -2.3 mV at 85 C, so the
+  binding 4 mV holds with about 1.4 mV to spare and the 2 mV stretch row is missed at this
+  correction. Each run took 32.3 to 32.9 CPU minutes with the machine shared.
 
 ## Model of errors and noise
 
