@@ -177,8 +177,8 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
    * - 21
      - CI took 327 CPU minutes as reported (246 of user and system time), about 125 to 165 minutes on 2 cores, over the 120-minute limit.
      - serious for landing
-     - Tried: the trim checks as one transient a temperature with the supply stepped in place (moved readings by up to 0.65 mV and saved 1 to 2%, so not kept); sign-only search decisions and a shorter enable settle for the check transients; the trapezoidal rule for the trimdac bench (moved the largest step by more than a tenth of its margin, not kept). CICPUFIX
-     - README CPU table from the clean-clone run. CICPUSTATUS
+     - Tried: the trim checks as one transient a temperature with the supply stepped in place (moved readings by up to 0.65 mV and saved 1 to 2%, so not kept); sign-only search decisions and a shorter enable settle for the check transients; the trapezoidal rule for the trimdac bench (moved the largest step by more than a tenth of its margin, not kept). Kept: check transients read after 3.5 ms instead of 4 ms (8.6% fewer iterations a draw, figures moved by at most 0.053 of a margin), and sign-only search decisions, which saved nothing on draws that end near mid-scale.
+     - README CPU table from the clean-clone run of d98016c: 352.7 CPU minutes with the sine bench stopped early, trim 223.8 of them (23 to 26 a draw). Not met; on the pending list.
    * - m10
      - The input pairs of the drawn core had no end dummies.
      - minor

@@ -64,61 +64,56 @@ damped integrator whose OTA drives the pin, and the trim DAC moves its folding c
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit 855e8b5 ("Model, sequencer bench and
-flow benches and faults in the sign-off configuration; design notes") on 2026-12-25:
-`signoff run signoff/livbessel.toml`, and `signoff run signoff/sec_hq.toml` for pm_core.
-The HQ biquad is its extracted layout in every row; the other blocks are schematics. The
-datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its source and the plots; fuller
-figures are in `doc/design_notes.md`.
+Figures from the clean-clone `.ci/run` of commit d98016c ("Trim step 1.2% lower by count
+...") on 2026-12-25: `signoff run signoff/livbessel.toml`. That run ended in SIGNOFF FAIL
+because the sine bench stopped with a timestep too small at tt (see below), so make stopped
+before `signoff/sec_hq.toml`; the pm_core figures and the transistor gain at 160 Hz come from
+`signoff sim` runs named in the table. The HQ biquad is its extracted layout in every row;
+the other blocks are schematics. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives
+every row with its source; fuller figures are in `doc/design_notes.md`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| gain_160hz | -3.6 to -2.4 dB | -2.884, -2.892, -2.875 | tt, ss_cold, ff_hot | `model` |
-| stopband_attenuation | at least 55 dB | 61.16, 61.20, 61.11 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
-| group_delay_flatness | at most 2% | 0.575, 0.557, 0.597 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
-| output_noise (stretch, estimate) | at most 400 uVrms | 76.3, 66.1, 90.2 | tt, ss_cold, ff_hot | `model` |
-| model_agreement | at most 3% | 0.254, 0.209, 0.287 | tt, ss_cold, ff_hot | `step` and the model |
+| gain_160hz | -3.6 to -2.4 dB | -2.987, -2.982, -2.995 | tt, ss_cold, ff_hot | `model` |
+| stopband_attenuation | at least 55 dB | 59.82, 60.01, 59.61 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
+| group_delay_flatness | at most 2% | 0.848, 0.795, 0.911 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
+| output_noise (stretch, estimate) | at most 400 uVrms | 83.5, 72.4, 98.8 | tt, ss_cold, ff_hot | `model` |
+| model_agreement | at most 3% | 0.229, 0.217, 0.247 | tt, ss_cold, ff_hot | `step` and the model |
 | pm_lowq2_1 | at least 60 deg | 67.08, 69.67, 64.05 | tt, ss_cold, ff_hot | `pm` |
-| pm_lowq2_2 | at least 60 deg | 89.94, 93.87, 86.03 | tt, ss_cold, ff_hot | `pm` |
-| pm_highq_1 | at least 60 deg | 70.80, 72.77, 68.62 | tt, ss_cold, ff_hot | `pm`, extracted core |
-| pm_highq_2 | at least 60 deg | 86.32, 87.56, 84.75 | tt, ss_cold, ff_hot | `pm`, extracted core |
-| pm_lowq1_1 | at least 60 deg | 67.23, 69.84, 64.18 | tt, ss_cold, ff_hot | `pm` |
-| pm_lowq1_2 | at least 60 deg | 65.43, 67.37, 63.15 | tt, ss_cold, ff_hot | `pm` |
-| pm_bilinear (codes 16, 0, 31) | at least 60 deg | 67.45, 68.58, 66.03 | tt, ss_cold, ff_hot | `pm` |
-| bias_startup | at most 100 us | 12.5, 19.1, 7.7 | tt, ss_cold, ff_hot | `startup` |
-| wake_up | at most 100 us | 12.11, 17.39, 10.58 | tt, ss_cold, ff_hot | `wake` |
-| power_down_current | at most 200 nA | 4.75, 3.80, 19.04 | tt, ss_cold, ff_hot | `pdown` |
-| power_enabled | at most 45 uW | 41.35 | tt | `power` |
-| step_gain | -0.2 to 0.2 dB | 0.086, 0.073, 0.098 | tt, ss_cold, ff_hot | `step`, extracted core |
-| transistor_gain_160hz | -3.6 to -2.4 dB | -2.886 | tt | `sine`, extracted core |
-| trim_step | at most 1.2 mV | 1.067 to 1.197, nine draws | three corners at 27 C, three samples | `trimdac` |
-| trim_reach | at least 18 mV | 16.84 to 18.84, six of nine under (pending) | three corners at 27 C, three samples | `trimdac` |
-| trimmed_offset | at most 4 mV | 0.145 to 0.605, nine draws | three corners, three samples | `trim` |
-| trimmed_offset_over_temperature (stretch) | at most 2 mV | 0.064 to 0.535, nine draws | three corners, three samples | `trim` |
-| sequencer_bench | 0 failures | 0 of 4,841 checks | RTL and gate netlist | `seqbench` |
+| pm_lowq2_2 | at least 60 deg | 86.57, 90.89, 81.99 | tt, ss_cold, ff_hot | `pm` |
+| pm_highq_1 | at least 60 deg | 71.63, 73.52, 69.50 | tt, ss_cold, ff_hot | `pm`, extracted core |
+| pm_highq_2 | at least 60 deg | 86.22, 87.48, 84.65 | tt, ss_cold, ff_hot | `pm`, extracted core |
+| pm_lowq1_1 | at least 60 deg | 67.22, 69.83, 64.16 | tt, ss_cold, ff_hot | `pm` |
+| pm_lowq1_2 | at least 60 deg | 65.40, 67.35, 63.12 | tt, ss_cold, ff_hot | `pm` |
+| pm_bilinear (codes 16, 0, 31) | at least 60 deg | 65.98, 66.73, 64.83 | tt, ss_cold, ff_hot | `pm` |
+| bias_startup | at most 100 us | 42.5, 57.5, 26.5 | tt, ss_cold, ff_hot | `startup` |
+| wake_up | at most 100 us | 41.4, 57.0, 27.4 | tt, ss_cold, ff_hot | `wake` |
+| power_down_current | at most 200 nA | 4.70, 3.79, 10.31 | tt, ss_cold, ff_hot | `pdown` |
+| power_enabled | at most 45 uW | 36.02 | tt | `power` |
+| step_gain | -0.2 to 0.2 dB | 0.0117, 0.0119, 0.0111 | tt, ss_cold, ff_hot | `step`, extracted core |
+| transistor_gain_160hz | -3.6 to -2.4 dB | -2.989 | tt | `sine`, extracted core, `signoff sim` on d98016c with the sine bench's shunt options of the next commit |
+| trim_step | at most 1.2 mV | 1.145 to 1.190, nine draws | three corners at 27 C, three samples | `trimdac` |
+| trim_reach | at least 18 mV | 18.09 to 18.74, nine draws | three corners at 27 C, three samples | `trimdac` |
+| trimmed_offset | at most 4 mV | 0.137 to 1.197, nine draws | three corners, three samples | `trim` |
+| trimmed_offset_over_temperature (stretch) | at most 2 mV | 0.114 to 1.197, nine draws | three corners, three samples | `trim` |
+| sequencer_bench | 0 failures | 0 | RTL and gate netlist | `seqbench` |
 | sequencer_reset | 0 outputs | 0 | RTL and gate netlist | `seqreset` |
 | sequencer_route | 0 violations | 0 | routed in the stock flow | `seqflow` |
 | sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.568, 0.103 (hold) | ss_100C_1v60, ff_n40C_1v95 Liberty | `seqflow` |
-| pm_core (`signoff/sec_hq.toml`) | at least 60 deg | 70.80, 72.77, 68.62 (pending, held to the schematic, see below) | tt, ss_cold, ff_hot | `pm_core` |
+| pm_core (`signoff/sec_hq.toml`) | at least 60 deg | 71.63, 73.52, 69.49 | tt, ss_cold, ff_hot | `signoff run signoff/sec_hq.toml` on d98016c outside CI (SIGNOFF PASS), extracted core alone |
 
-That run ended in SIGNOFF OPEN for both configurations (24 of 25 spec items of
-`signoff/livbessel.toml`): every row that failed is on the pending list. The three planted
-faults of `signoff/livbessel.toml` (the start-up device's gate, a damping capacitor of LQ2
-one unit short, the reset hold one stage short) and the one of `signoff/sec_hq.toml` (a
-missing core unit) were all caught. pm_core's figures are from that run of `signoff run
-signoff/sec_hq.toml`, which labels them schematic, since the bench's bias and load are
-schematics.
+The three planted faults of `signoff/livbessel.toml` were caught in that run. The trim rows
+hold on all nine draws with the step set by counts (design notes, Trim step by count), so
+the pending list now holds only the CI time. The model's stopband and group-delay figures
+moved from 61.1 dB and 0.60% to 59.6 dB and 0.91% at ff_hot with the redrawn core and the
+output OTA of this cut; the cause was not traced.
 
-The drawn core is 64,966 um2 (`signoff run signoff/sec_hq.toml`, sec_hq.area_um2) and passes
-the kit's KLayout DRC, Magic's full DRC and LVS against `cells/sec_hq.spice`. Its own row,
-pm_core, is held to the schematic by signoff because its bench biases the core from the bias
-schematic and loads it with the next section's schematic, which are not drawn, so the row
-stays pending. The rest of the macro is not drawn. Its area is estimated in the datasheet
-at about 0.23 mm2 before top-level routing, from the drawn core's area per unit, since the
-drawn core reaches about 10.5 um by 6.6 um a unit against the 6.2 um that the plan assumed.
-The rounded capacitor design (`filter/design.txt`) gives -2.946 dB at 160 Hz, 61.6 dB of
-least stopband attenuation from 640 Hz to 20 kHz and 0.37% group-delay deviation to 160 Hz
-with ideal amplifiers and no mismatch; the model reproduces those figures with ideal OTAs.
+The drawn core is 69,624 um2 (`signoff run signoff/sec_hq.toml` on the redrawn core,
+sec_hq.area_um2), passed the kit's KLayout DRC, Magic's full DRC and LVS against
+`cells/sec_hq.spice` there, and `make ratios` puts every extracted capacitor ratio within
+0.2% of its rounded value. pm_core is judged on the extracted core alone, fed from bench
+sources. The rest of the macro is not drawn; the datasheet estimates its area at about
+0.26 mm2 before top-level routing.
 
 ## Sign-off
 
@@ -177,36 +172,28 @@ folders under `build/signoff/livbessel/spec`.
 
 ## CI time
 
-Minutes a run on this 8-core machine, from the last clean-clone `.ci/run`, on commit be5d8f9
-("One baseline-referred step for both step figures, ...") on 2026-12-25, with every bench
-sharing the cores. Its figures equal those of the run named under Results in every row of
-both configurations. The ngspice benches report `rusage everything`, whose "Total elapsed
-time" is the run's own time and equals its CPU time only while it has a core to itself; the
-trim procedure, the model bench, the step bench's model part and the flow report the CPU
-time of themselves and their children (`getrusage`). Rows marked "earlier" are from earlier
-runs at tt.
+Minutes from the clean-clone `.ci/run` of commit d98016c on this 8-core machine
+(`/usr/bin/time -v bash .ci/run`, HOME empty), with every bench sharing the cores. The
+ngspice benches report `rusage everything`, whose "Total analysis time" is the run's own
+time and equals its CPU time only while it has a core to itself; the trim procedure, the
+model bench, the step bench's model part and the flow report the CPU time of themselves and
+their children (`getrusage`).
 
-| bench | runs in CI | simulated | minutes at tt (range over the runs) |
+| bench | runs in CI | simulated | minutes (range over the runs) |
 |---|---|---|---|
-| pytest (design, model, measurement, sequencer and trim tests) | 1 | | 0.3 |
-| drawn core: layout, DRC, LVS, extraction, pm_core | 1, three corners | AC | 0.5 in all (earlier) |
-| pm, startup | 3 each | AC; bias alone for 0.2 ms | 0.4; 0.05 (earlier; they print no total) |
-| model | 3 | block simulations (op, AC, noise) and 1,000 mismatch draws | 0.48 (0.48 to 0.58) |
-| wake, pdown | 3 each | whole circuit, 0.5 and 0.3 ms | 0.88 (0.88 to 0.99); 0.20 (0.20 to 0.25) |
-| power | 1 | 2 ms | 3.25 |
-| step | 3 | 11.5 ms, co-simulated, then the model's own block simulations | 14.7 (12.3 to 14.7; first cut 25 alone), and 0.23 for the model (0.23 to 0.36) |
-| sine | 1 | 18 ms, co-simulated | 12.8 (first cut 34) |
-| trimdac | 9 | 12 ms of the bilinear section | 4.2 to 4.3 (3.9 to 4.6 over the nine; first cut 18) |
-| trim | 9 | about 47 ms in 9 transients, trapezoidal, en high from the start | 25.3 to 26.1 CPU (23.0 to 26.2 over the nine; first cut about 95) |
-| seqflow | 1 | stock OpenROAD flow and two timing runs | 1.15 CPU |
-| seqbench, seqreset, faults | 1 | Icarus; startup and model again at three corners, the sequencer bench, LVS of the faulty core | under 1 each |
+| trim | 9 | search at 27 C, then a fresh transient for each check point, read after 3.5 ms | 223.8 in all (23.0 to 26.4 a draw) |
+| step | 3 | 11.5 ms, co-simulated, Gear | 50.1 in all (16.1 to 17.8), and 0.88 for the model |
+| trimdac | 9 | 12 ms of the bilinear section, Gear | 45.0 in all (4.4 to 5.7) |
+| wake | 3 | whole circuit, 1 ms | 16.4 in all (2.4 to 7.2) |
+| power | 1 | 2 ms | 7.1 |
+| sine | 1 | 18 ms, co-simulated | stopped at 0.1 ms in that run (1.2); see below |
+| model, pdown, seqflow, startup, pm | 3, 3, 1, 3, 3 | | under 2 each |
 
-That run took 51.6 minutes of wall time (its spec group 49.9) and ended with rc 0. The
-figures that the benches report add up to 327 minutes (trim 224.0, step 40.6 and its model
-0.9, trimdac 38.7, sine 12.8, power 3.3, wake 2.8, model 1.6, seqflow 1.2, pdown 0.7); with
-pm, startup, the drawn core and the faults the estimate is about 332, inside the 360
-planned. Five of the nine trim draws took more than the 25 CPU minutes aimed at (26.2 the
-most), and the step and sine runs took 9 to 23% longer than in the run on 855e8b5 with the
-same netlists, which took 50.3 minutes, 312 minutes of reporting simulations and one trim
-draw over 25. The step bench is 1.9 times faster than the first cut's netlists, not the
-three times aimed at (design notes, Simulation cost).
+That run took 49.8 minutes of wall time and 352.7 CPU minutes of user and system time
+(21,162 s), with the sine bench stopped early and `signoff/sec_hq.toml` not reached (about 3
+more minutes). On a 2-core machine that is about 180 minutes, over CI's 120, so the CI time
+is on the pending list (`ci_cpu_budget`). The trim bench is 64% of it. Its cost rose from
+17.6 to 19.2 CPU minutes a draw in the run of 3c99d49 to 23 to 26 with the trim chain of this
+cut (the DAC has 53 devices more, thirteen-segment stacks among them, and the bias lost about
+45 with the Vbe cell); which part costs the time was not traced. The shorter check settle
+took back about 8.6% of the iterations (design notes, Trim procedure).

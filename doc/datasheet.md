@@ -50,45 +50,50 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 ## Characteristics
 
-Every figure comes from one run: the clean-clone `.ci/run` of commit 855e8b5 on 2026-12-25
-(`signoff run signoff/livbessel.toml`, and `signoff run signoff/sec_hq.toml` for pm_core).
-The figure is the worst over the corners named, with the corner that gave it. The source is
-the behavioural model, the transistor circuit with the high-Q core extracted ("extracted
-core"), or the transistor circuit of schematics alone ("schematic"). Model figures take the
-extracted core's capacitances and the OTA parameters simulated at the same corner. The
-sign-off tool's own table marks every transistor row "schematic", because every block but
-the core is a schematic.
+Every figure comes from one run unless the row says otherwise: the clean-clone `.ci/run` of
+commit d98016c on 2026-12-25 (`signoff run signoff/livbessel.toml`). That run stopped on the
+sine bench (see the README), so the transistor gain at 160 Hz and pm_core name their own
+runs. The figure is the worst over the corners named, with the corner that gave it. The
+source is the behavioural model, the transistor circuit with the high-Q core extracted
+("extracted core"), or the transistor circuit of schematics alone ("schematic"). Model
+figures take the extracted core's capacitances and the OTA parameters simulated at the same
+corner. The sign-off tool's own table marks every transistor row "schematic", because every
+block but the core is a schematic.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| gain at 160 Hz (gain_160hz) | -3.6 to -2.4 dB | -2.892 dB | ss_cold (tt -2.884, ff_hot -2.875) | model |
-| least attenuation, 640 Hz to 20 kHz (stopband_attenuation) | at least 55 dB | 61.11 dB | ff_hot | model, worse of the worst of 1,000 mismatch draws and mean minus 3 sigma |
-| group-delay deviation to 160 Hz (group_delay_flatness) | at most 2% | 0.60% | ff_hot | model, as above |
-| output noise to 160 Hz (output_noise, stretch) | at most 400 uVrms | 90 uVrms | ff_hot | model, an estimate from .noise plus kT/C |
-| model against transistors, 100 mV step, 0 to 8 ms (model_agreement) | at most 3% | 0.287% | ff_hot | model and extracted core |
-| step gain (step_gain) | -0.2 to 0.2 dB | 0.098 dB | ff_hot | extracted core |
-| gain at 160 Hz, full-scale sine (transistor_gain_160hz) | -3.6 to -2.4 dB | -2.886 dB | tt only | extracted core |
-| offset after one trim at 27 C, over supply and temperature (trimmed_offset) | at most 4 mV | 0.605 mV | ss_cold, sample 2 | extracted core, nine draws |
-| offset after one trim, over temperature at 1.8 V (trimmed_offset_over_temperature, stretch) | at most 2 mV | 0.535 mV | ss_cold, sample 2 | extracted core, nine draws |
-| trim reach (trim_reach) | at least 18 mV | 16.84 mV, missed | ss_cold, sample 1 | schematic, nine draws |
-| largest trim step (trim_step) | at most 1.2 mV | 1.197 mV | ff_hot, sample 2 | schematic, nine draws |
-| power, enabled (power_enabled) | at most 45 uW | 41.35 uW | tt only | extracted core |
-| power-down current (power_down_current) | at most 200 nA | 19.0 nA | ff_hot | extracted core |
-| wake-up, en to every OTA tail within 5% (wake_up) | at most 100 us | 17.4 us | ss_cold | extracted core |
-| bias start-up (bias_startup) | at most 100 us | 19.1 us | ss_cold | schematic |
-| phase margin, bilinear OTA at codes 0, 16, 31 (pm_bilinear) | at least 60 deg | 66.0 deg | ff_hot | schematic |
-| phase margin, HQ OTA 1 and 2 (pm_highq_1, pm_highq_2) | at least 60 deg | 68.6, 84.8 deg | ff_hot | extracted core |
-| phase margin, LQ1 OTA 1 and 2 (pm_lowq1_1, pm_lowq1_2) | at least 60 deg | 64.2, 63.2 deg | ff_hot | schematic |
-| phase margin, LQ2 OTA 1 and 2 (pm_lowq2_1, pm_lowq2_2) | at least 60 deg | 64.1, 86.0 deg | ff_hot | schematic |
-| phase margin of the drawn core alone (pm_core) | at least 60 deg | 68.6 deg | ff_hot | held to the schematic by signoff (pending) |
-| sequencer against its reference model (sequencer_bench) | 0 failures | 0 of 4,841 checks | RTL and gate netlist | Icarus |
+| gain at 160 Hz (gain_160hz) | -3.6 to -2.4 dB | -2.995 dB | ff_hot (tt -2.987, ss_cold -2.982) | model |
+| least attenuation, 640 Hz to 20 kHz (stopband_attenuation) | at least 55 dB | 59.61 dB | ff_hot | model, worse of the worst of 1,000 mismatch draws and mean minus 3 sigma |
+| group-delay deviation to 160 Hz (group_delay_flatness) | at most 2% | 0.91% | ff_hot | model, as above |
+| output noise to 160 Hz (output_noise, stretch) | at most 400 uVrms | 99 uVrms | ff_hot | model, an estimate from .noise plus kT/C |
+| model against transistors, 100 mV step, 0 to 8 ms (model_agreement) | at most 3% | 0.247% | ff_hot | model and extracted core |
+| step gain (step_gain) | -0.2 to 0.2 dB | 0.012 dB | ss_cold | extracted core |
+| gain at 160 Hz, full-scale sine (transistor_gain_160hz) | -3.6 to -2.4 dB | -2.989 dB | tt only | extracted core, `signoff sim` on d98016c with the sine bench's shunt options of the next commit |
+| offset after one trim at 27 C, over supply and temperature (trimmed_offset) | at most 4 mV | 1.197 mV | tt, sample 2 | extracted core, nine draws |
+| offset after one trim, over temperature at 1.8 V (trimmed_offset_over_temperature, stretch) | at most 2 mV | 1.197 mV | tt, sample 2 | extracted core, nine draws |
+| trim reach (trim_reach) | at least 18 mV | 18.09 mV | ss_cold, sample 3 | schematic, nine draws |
+| largest trim step (trim_step) | at most 1.2 mV | 1.190 mV | ff_hot, sample 1 | schematic, nine draws |
+| power, enabled (power_enabled) | at most 45 uW | 36.02 uW | tt only | extracted core |
+| power-down current (power_down_current) | at most 200 nA | 10.3 nA | ff_hot | extracted core |
+| wake-up, en to every OTA tail within 5% (wake_up) | at most 100 us | 57.0 us | ss_cold | extracted core |
+| bias start-up (bias_startup) | at most 100 us | 57.5 us | ss_cold | schematic |
+| phase margin, bilinear OTA at codes 0, 16, 31 (pm_bilinear) | at least 60 deg | 64.8 deg | ff_hot | schematic |
+| phase margin, HQ OTA 1 and 2 (pm_highq_1, pm_highq_2) | at least 60 deg | 69.5, 84.7 deg | ff_hot | extracted core |
+| phase margin, LQ1 OTA 1 and 2 (pm_lowq1_1, pm_lowq1_2) | at least 60 deg | 64.2, 63.1 deg | ff_hot | schematic |
+| phase margin, LQ2 OTA 1 and 2 (pm_lowq2_1, pm_lowq2_2) | at least 60 deg | 64.1, 82.0 deg | ff_hot | schematic |
+| phase margin of the drawn core alone (pm_core) | at least 60 deg | 69.5 deg | ff_hot | extracted core fed from bench sources, `signoff run signoff/sec_hq.toml` on d98016c outside CI |
+| sequencer against its reference model (sequencer_bench) | 0 failures | 0 | RTL and gate netlist | Icarus |
 | unknown outputs after reset (sequencer_reset) | 0 | 0 | RTL and gate netlist | Icarus |
 | routed sequencer, violations (sequencer_route) | 0 | 0 | | OpenROAD flow |
 | worst slack, slow and fast corner with 5% derate (sequencer_slack_slow, _fast) | at least 0 ns | 0.568, 0.103 ns (hold) | ss_100C_1v60, ff_n40C_1v95 Liberty | OpenROAD flow |
 
-trim_reach is missed on six of nine draws and stays on the pending list after four
-recorded attempts (design notes, Trim reach). trimmed_offset still holds on all nine
-draws.
+The trim step is set by device counts and follows absolute temperature: about -10% at
+-20 C and +14% at 85 C. A correction made at 27 C therefore drifts with temperature in
+proportion to its size; with the input held 15 mV above vcm (a correction of 12.5 steps,
+no mismatch) the trimmed output stayed within 2.60 mV over the whole supply and temperature
+range at every corner (design notes, Trim step by count). The trim DAC's current settles
+about 290 to 350 us after en rises, after the integrators' release; the output is valid
+once the filter has settled from reset in any case.
 
 The model draws every MIM unit with the kit's coefficient of 0.0047 per square root of
 square micrometre (0.091% a unit at tt), 1,000 draws with a fixed seed at each corner, so a
@@ -99,28 +104,31 @@ is folded into the band by the sampling at each OTA's own bandwidth. kT/C of the
 capacitors, sampled twice a period, is added, and both reach the output through the
 model's transfer.
 
-Other model figures at tt, ss_cold and ff_hot: trim step 1.107, 1.066 and 1.147 mV; the
-least OTA gain 80.7, 81.9 and 78.7 dB; the least OTA unity-gain frequency under its section
-load 357, 303 and 447 kHz.
+The model's own trim step and OTA figures are in the design notes (Model of errors and
+noise) for the earlier cut; they were not gathered again for this run.
 
 ## Area
 
 | part | um2 | how it was found |
 |---|---|---|
-| high-Q biquad, drawn | 64,966 | `signoff run signoff/sec_hq.toml` (sec_hq.area_um2) |
-| LQ2, LQ1 and BL sections (718 units, five OTAs) | about 147,000 | estimate: the drawn core's area per unit, 318 units with two OTAs |
-| trim DAC | about 8,400 | estimate from the architecture |
+| high-Q biquad, drawn | 69,624 | `signoff run signoff/sec_hq.toml` (sec_hq.area_um2) |
+| LQ2, LQ1 and BL sections (718 units, five OTAs) | about 158,000 | estimate: the drawn core's area per unit, 318 units with two OTAs |
+| trim DAC | about 17,000 | gate area of its devices alone: 47 stacks of thirteen W 1.1 L 20 segments and 84 sinks of four W 0.5 L 20 segments |
+| output OTA's tail and reference strings | about 4,400 | gate area of 50 strings of ten W 4 L 2 units and an lvt top device |
 | bias and clock generator | about 3,000 | estimate from the architecture |
 | sequencer | 2,500 | die of the stock flow, set by its power grid |
-| total before top-level routing | about 226,000 | estimate |
+| total before top-level routing | about 255,000 | estimate |
 
-The drawn core places a unit every 10.5 um by 6.6 um, against the 6.2 um square that the
-plan assumed, so the estimate is about three times the plan's 0.068 mm2.
+The drawn core first placed a unit every 10.5 um by 6.6 um, against the 6.2 um square that
+the plan assumed; wired alike for its ratios it grew 7%, so the estimate is nearly four times
+the plan's 0.068 mm2 and about twice the 0.12 mm2 now budgeted for the macro.
 
 ## Plots
 
-The plots are drawn by `doc/plots.py` (`make plots LABEL="..."`) from the run folders of
-the run named above, and each names its run in its footer.
+The plots are drawn by `doc/plots.py` (`make plots LABEL="..."`) from the run folders of a
+clean-clone run, and each names its run in its footer. They were not redrawn for this cut:
+they show the run of 855e8b5, with the Vbe-referenced trim DAC and the earlier drawing of
+the core.
 
 | plot | contents |
 |---|---|

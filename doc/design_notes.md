@@ -722,6 +722,16 @@ and the bias's reference copies are gone. Figures below are `signoff sim` runs a
   binding 4 mV holds with about 1.4 mV to spare and the 2 mV stretch row is missed at this
   correction. Each run took 32.3 to 32.9 CPU minutes with the machine shared.
 
+- The clean-clone run of d98016c stopped the sine bench at tt 0.1 ms into its transient with
+  a timestep too small on a trim pin, 80 us after enable, while the DAC's reference line
+  slewed from vdd: the trapezoidal rule without a shunt did not get through the DAC's
+  turn-on, which the Gear benches (step, power, wake) did once the DAC had its power-down
+  clamps. The sine bench now runs the trapezoidal rule with gmin 1e-11 and the 1 Tohm shunt
+  of the trimdac and wake benches: at tt it ran through in 849 s and 717,453 iterations
+  and read -2.989 dB at 160 Hz (`signoff sim` on d98016c with that deck), against -2.987 dB
+  from the model at tt in the CI run. Gear with the clock-edge timepoints was run beside it
+  for comparison; see below.
+
 ## Model of errors and noise
 
 The model (`model/`) solves the charge equations of the whole cascade at the end of each
