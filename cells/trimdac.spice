@@ -5,7 +5,7 @@
 * both n: the kit scales its mismatch draw by 1/sqrt(mult), so the stack's current
 * spreads as the sum of n separate units would.
 .subckt trimdac_unit d g s n=1
-X1 n1 g s s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 m={n} mult={n} $ L 260 um in all, 0.2 % matching at 20 nA
+X1 n1 g s s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 m={n} mult={n} $ L 260 um in all, about 0.2 % matching at 20 nA
 X2 n2 g n1 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 m={n} mult={n}
 X3 n3 g n2 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 m={n} mult={n}
 X4 n4 g n3 s sky130_fd_pr__pfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78 nrd=0 nrs=0 m={n} mult={n}

@@ -729,8 +729,8 @@ and the bias's reference copies are gone. Figures below are `signoff sim` runs a
   clamps. The sine bench now runs the trapezoidal rule with gmin 1e-11 and the 1 Tohm shunt
   of the trimdac and wake benches: at tt it ran through in 849 s and 717,453 iterations
   and read -2.989 dB at 160 Hz (`signoff sim` on d98016c with that deck), against -2.987 dB
-  from the model at tt in the CI run. Gear with the clock-edge timepoints was run beside it
-  for comparison; see below.
+  from the model at tt in the CI run. Gear with the clock-edge timepoints, run beside it,
+  had not finished after 15.6 CPU minutes and was stopped.
 
 ## Model of errors and noise
 
