@@ -75,6 +75,7 @@ clean:
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sec_hq.tcl
+	test -s build/layout/sec_hq.gds
 
 layout-png: layout
 	klayout -zz -r layout/plot.py

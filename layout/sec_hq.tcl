@@ -1,8 +1,9 @@
 # SETUP
+set schematic [file normalize cells/sec_hq.spice]
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
-foreach old [glob -nocomplain *.mag] { file delete $old }
+foreach old [glob -nocomplain *.mag *.gds] { file delete $old }
 drc off
 load sec_hq
 set pitch 0.8                  ;# track pitch, 0.4 wire and 0.4 space
@@ -324,40 +325,175 @@ proc deal {rows cols counts} {
     return $grid
 }
 
-# Every unit sees the same wiring, so coupling adds to each capacitor in step with its
-# units. The channel left of each column carries every top net over the full height:
-# vss nearest the plates, then the virtual ground and the switched plate, which are
-# joined above the array and leave by the first channel, and a quiet net on the far side.
-# A top plate leaves on metal4 into the channel on its left. Units of the turned net are
-# turned half round and reach the far track of the channel on their right, so that no
-# strap crosses a track that would add to a ratio. A bottom plate drops beside its MIM
-# layer to a metal1 line under its column, and the lines leave downwards, so top and
-# bottom wiring never cross. Metal4 shields between the rows, tied to vss, stop the top
-# plates of one row from coupling to the next. Returns the array's right edge; every
-# track and line ends on the array's lower edge as an upper pin.
-proc capacitors {x0 y0 rows cols counts plates top_nets bottom_nets {turned ""}} {
-    global upper pitch unit
+# Every MIM instance in the section's schematic: name, top net, bottom net and unit
+# count. All units must share one size, which the arrays are drawn with.
+proc schematic_capacitors {path cell} {
+    set file [open $path]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    set found {}
+    set size {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line \$] 0]]
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { set inside 1 }
+        if {[regexp -nocase {^\.ends} $line]} { set inside 0 }
+        if {!$inside || [string index $line 0] eq "*"} { continue }
+        if {![string match -nocase "*cap_mim_m3_1*" $line]} { continue }
+        if {![regexp -nocase {^x(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1((?:\s+\S+=\S+)*)$} \
+                $line -> name top bottom params]} {
+            error "$path: unread capacitor line: $line"
+        }
+        set values {}
+        foreach pair $params {
+            lassign [split $pair =] key value
+            dict set values [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                error "$path: x$name has no plain $key"
+            }
+        }
+        set counts [dict values [dict filter $values key m mult]]
+        if {[llength $counts] == 0 || [llength [lsort -unique $counts]] > 1} {
+            error "$path: x$name has no single unit count"
+        }
+        set count [lindex $counts 0]
+        if {![string is digit -strict $count] || $count < 1} {
+            error "$path: x$name has unit count $count"
+        }
+        set unit_size [list [dict get $values w] [dict get $values l]]
+        if {$size eq ""} { set size $unit_size }
+        if {$unit_size != $size} { error "$path: x$name is not drawn from a $size unit" }
+        lappend found [string tolower $name] $top $bottom $count
+    }
+    if {$found eq ""} { error "$path: no cap_mim_m3_1 in $cell" }
+    return [list $size $found]
+}
+
+# Core rows and columns for the counts within a given row count. An odd count needs a
+# centre unit, so odd rows and columns, and room for the triangle of a second odd count.
+# Without an odd count the columns are kept even where fewer rows allow it: the centre
+# column of an odd array has its strips facing plates, which adds to the big capacitors.
+proc shape {rows counts} {
+    set total 0
+    set odd 0
+    foreach {name count} $counts {
+        incr total $count
+        if {$count % 2} { incr odd }
+    }
+    if {$odd == 2} { incr total 3 }
+    if {$odd} {
+        set cols [expr {($total + $rows - 1) / $rows}]
+        if {$cols % 2 == 0} { incr cols }
+        return [list $rows [expr {max($cols, 3)}]]
+    }
+    set best [list $rows [expr {($total + $rows - 1) / $rows}]]
+    set found 0
+    for {set height $rows} {$height >= 3} {incr height -2} {
+        set cols [expr {($total + $height - 1) / $height}]
+        if {$cols % 2} { continue }
+        lassign $best other_rows other_cols
+        if {!$found || $cols < $other_cols || ($cols == $other_cols && $height < $other_rows)} {
+            set best [list $height $cols]
+            set found 1
+        }
+    }
+    return $best
+}
+
+# Column turns and offsets. A column as drawn has its bottom-plate strip on the right,
+# a turned one on the left; strips face strips and MIM edges face MIM edges, which packs
+# closest. A unit's mirror image about the array centre lies in the opposite turn, so
+# each capacitor has as many units one way as the other. Gaps are made symmetric about
+# the centre, which keeps every centroid there.
+proc columns {cols tracks} {
+    global unit_gap
+    set half [expr {$cols / 2}]
+    set turns [lrepeat $cols 0]
+    set turn 1
+    for {set c [expr {$half - 1}]} {$c >= 0} {incr c -1} {
+        lset turns $c $turn
+        lset turns [expr {$cols - 1 - $c}] [expr {1 - $turn}]
+        set turn [expr {1 - $turn}]
+    }
+    set gaps {}
+    for {set c 0} {$c < $cols - 1} {incr c} {
+        lappend gaps [dict get $unit_gap($tracks) [lindex $turns $c][lindex $turns [expr {$c + 1}]]]
+    }
+    set offsets 0.0
+    for {set c 0} {$c < $cols - 1} {incr c} {
+        set gap [expr {max([lindex $gaps $c], [lindex $gaps end-$c])}]
+        lappend offsets [expr {[lindex $offsets end] + $gap}]
+    }
+    return [list $turns $offsets]
+}
+
+# x of a point u along a unit (from its MIM layer's left edge), in a column at mx
+proc along {turn mx u} {
+    global unit_w
+    return [expr {$turn ? $mx + $unit_w - $u : $mx + $u}]
+}
+
+# metal5 track i of a unit as drawn, from its MIM layer's left edge
+proc track {i} {
+    global unit_w
+    if {$i == 0} { return {0.1 1.7} }
+    set left [expr {max(3.3, $unit_w - 1.7)}]
+    return [list $left [expr {$left + 1.6}]]
+}
+
+proc extent {turn tracks} {
+    global unit_w unit_margin unit_side
+    set low [expr {min(-$unit_margin, 0.1)}]
+    set high [expr {max($unit_w + $unit_side, [lindex [track [expr {$tracks - 1}]] 1])}]
+    if {$turn} { return [list [expr {$unit_w - $high}] [expr {$unit_w - $low}]] }
+    return [list $low $high]
+}
+
+proc array_width {rows counts tracks} {
+    global pitch
+    lassign [shape $rows $counts] rows cols
+    lassign [columns [expr {$cols + 2}] $tracks] turns offsets
+    set left [lindex [extent [lindex $turns 0] $tracks] 0]
+    set right [expr {[lindex $offsets end] + [lindex [extent [lindex $turns end] $tracks] 1]}]
+    return [expr {1.22 + $pitch * ($tracks - 1) + $right - $left + 1.5}]
+}
+
+# Every unit is wired alike, so coupling adds to each capacitor in step with its units.
+# Top plates rise through a metal4 strap and via4 beside the plate (a via4 may not sit on
+# the plate's own contact) to metal5 tracks over the MIM layer of every column, one a top
+# net, which join on metal4 above the array and leave down its left side. Turned columns
+# swap the tracks, so a capacitor's plate has its own track near its strip in half of
+# its units. The centre column, its own mirror image, is turned below the centre row.
+# A bottom plate drops by via2 from its strip to a metal2 jog under its own plate and on
+# to a metal1 line of its net. Every column has a line of every bottom net over the full
+# height, and the lines leave downwards as upper pins.
+proc capacitors {x0 y0 rows cols counts plates top_nets bottom_nets} {
+    global upper unit py pitch unit_w unit_h
     set grid [deal $rows $cols $counts]
     set rows [expr {$rows + 2}]
     set cols [expr {$cols + 2}]
-    lassign $unit name ux1 uy1 ux2 uy2 tx1 ty1 tx2 ty2
-    set uw [expr {$ux2 - $ux1}]
-    set uh [expr {$uy2 - $uy1}]
-    set hchan 1.2              ;# keeps each MIM layer 1.34 from the next row's plate
-    set vchan [expr {1.27 + $pitch * [llength $top_nets]}]
-    # keeps a turned unit's MIM layer 1.34 from the far track
-    if {$turned ne ""} { set vchan [expr {$vchan + 0.7}] }
-    set px [expr {$uw + $vchan}]
-    set py [expr {$uh + $hchan}]
-    set bottom0 [expr {$y0 + 0.4}]
-    set right [expr {$x0 + $cols * $px}]
-    set top [expr {$bottom0 + $rows * $py}]
+    lassign $unit name ux1 uy1 ux2 uy2 tx1 ty1 tx2 ty2 cx1 cy1 cx2 cy2 sx1 sy1 sx2 sy2
+    set tracks [llength $top_nets]
     set count [llength $bottom_nets]
-    set last [expr {[llength $top_nets] - 1}]
+    set hchan [expr {$py - ($uy2 - $uy1)}]
+    set bottom0 [expr {$y0 + 1.6 - ($ty1 - $uy1) - $hchan}]
+    lassign [columns $cols $tracks] turns offsets
+    set edge [expr {$x0 + 1.22 + $pitch * ($tracks - 1)}]
+    set origin [expr {$edge - [lindex [extent [lindex $turns 0] $tracks] 0]}]
+    set low [expr {$bottom0 + $hchan - $uy1 + $ty1}]
+    set high [expr {$bottom0 + ($rows - 1) * $py + $hchan - $uy1 + $sy2}]
+    set join [expr {$high + 0.6}]
+    set via2_u [expr {$unit_w + 0.45}]
+    set centre -1
+    if {$cols % 2 && abs($unit_w - [lindex [track [expr {$tracks - 1}]] 1] - 0.1) < 0.001} {
+        set centre [expr {$cols / 2}]
+    }
 
     for {set c 0} {$c < $cols} {incr c} {
-        set left [expr {$x0 + $c * $px + $vchan}]
-        set dx [expr {$left - $ux1}]
+        set turn [lindex $turns $c]
+        set mx [expr {$origin + [lindex $offsets $c]}]
         for {set r 0} {$r < $rows} {incr r} {
             if {$r == 0 || $c == 0 || $r == $rows - 1 || $c == $cols - 1} {
                 set cap dummy
@@ -367,81 +503,173 @@ proc capacitors {x0 y0 rows cols counts plates top_nets bottom_nets {turned ""}}
             lassign [dict get $plates $cap] top_net bottom_net
             set dy [expr {$bottom0 + $r * $py + $hchan - $uy1}]
             set ty [expr {$dy + $ty2 - 0.8}]
+            set flip $turn
+            if {$c == $centre} { set flip [expr {$r < $rows / 2}] }
+            set dx [expr {$flip ? $mx + $tx2 : $mx - $tx1}]
             box values 0 0 0 0
-            if {$top_net eq $turned} {
+            if {$flip} {
                 getcell $name 180 child 0 0 parent ${dx}um ${dy}um
-                set tx [expr {$left + $px - 1.4 - $last * $pitch}]
-                rect m4 [expr {$dx - $tx1 - 0.5}] [expr {$ty - 0.22}] $tx [expr {$ty + 0.22}]
-                set sx [expr {$dx - $tx2 - 0.45}]
             } else {
                 getcell $name child 0 0 parent ${dx}um ${dy}um
-                set tx [expr {$left - 1.4 - [lsearch $top_nets $top_net] * $pitch}]
-                rect m4 $tx [expr {$ty - 0.22}] [expr {$dx + $tx1 + 0.5}] [expr {$ty + 0.22}]
-                set sx [expr {$dx + $tx2 + 0.45}]
             }
-            via3 $tx $ty
-            set lx [expr {$dx + ([lsearch $bottom_nets $bottom_net] - ($count - 1) / 2.0) * $pitch}]
+
+            # top plate, widened over its own metal3 edge to hide the bottom plate from
+            # the neighbours
+            rect m4 [along $flip $mx [expr {$ux1 - $tx1}]] [expr {$dy + $uy1 + 0.1}] \
+                [along $flip $mx [expr {$sx1 - $tx1 - 0.4}]] [expr {$dy + $uy2 - 0.1}]
+            if {$cap eq "dummy"} {
+                rect m4 [along $flip $mx [expr {$cx2 - $tx1 - 0.3}]] [expr {$dy - 0.3}] \
+                    [along $flip $mx [expr {$sx1 - $tx1 + 0.2}]] [expr {$dy + 0.3}]
+            } else {
+                set i [lsearch $top_nets $top_net]
+                if {$flip} { set i [expr {$tracks - 1 - $i}] }
+                lassign [track $i] t1 t2
+                set vx [along $flip $mx [expr {($t1 + $t2) / 2.0}]]
+                if {$flip} {
+                    set v1 [expr {$dy - $cy2 - 1.23}]
+                    set v2 [expr {$dy - $cy2 - 0.05}]
+                    rect m4 [expr {$vx - 0.59}] $v1 [expr {$vx + 0.59}] [expr {2 * $dy - $ty}]
+                } else {
+                    set v1 [expr {$dy + $cy2 + 0.05}]
+                    set v2 [expr {$dy + $cy2 + 1.23}]
+                    rect m4 [expr {$vx - 0.59}] $ty [expr {$vx + 0.59}] $v2
+                }
+                rect via4 [expr {$vx - 0.59}] $v1 [expr {$vx + 0.59}] $v2
+            }
+
+            # bottom plate
+            set j [lsearch $bottom_nets $bottom_net]
+            set sx [along $flip $mx $via2_u]
+            set lx [along $turn $mx [expr {$unit_w / 2.0 + ($j - ($count - 1) / 2.0) * $pitch}]]
             via2 $sx $dy
             via12 $lx $dy
             rect m2 [expr {min($sx, $lx) - 0.1}] [expr {$dy - 0.1}] [expr {max($sx, $lx) + 0.1}] [expr {$dy + 0.1}]
-            set reach($c,$bottom_net) $dy
         }
-        foreach net $bottom_nets {
-            if {![info exists reach($c,$net)]} { continue }
-            set lx [expr {$dx + ([lsearch $bottom_nets $net] - ($count - 1) / 2.0) * $pitch}]
-            rect m1 [expr {$lx - 0.1}] $y0 [expr {$lx + 0.1}] $reach($c,$net)
+
+        # bottom lines
+        for {set j 0} {$j < $count} {incr j} {
+            set lx [along $turn $mx [expr {$unit_w / 2.0 + ($j - ($count - 1) / 2.0) * $pitch}]]
+            rect m1 [expr {$lx - 0.1}] $y0 [expr {$lx + 0.1}] $high
             stack $lx $y0
-            lappend upper $net $lx $y0
+            lappend upper [lindex $bottom_nets $j] $lx $y0
+        }
+
+        # top tracks
+        for {set i 0} {$i < $tracks} {incr i} {
+            set k [expr {$turn ? $tracks - 1 - $i : $i}]
+            lassign [track $k] t1 t2
+            set row [expr {$join + $i * 1.6}]
+            rect m5 [along $turn $mx $t1] [expr {$low - 0.6}] [along $turn $mx $t2] [expr {$row + 1.39}]
+            set vx [along $turn $mx [expr {($t1 + $t2) / 2.0}]]
+            rect via4 [expr {$vx - 0.59}] $row [expr {$vx + 0.59}] [expr {$row + 1.18}]
+            set reach($i) $vx
         }
     }
 
-    # row shields
-    for {set r 1} {$r < $rows} {incr r} {
-        set sy [expr {$bottom0 + $r * $py + $hchan / 2.0}]
-        rect m4 $x0 [expr {$sy - 0.15}] $right [expr {$sy + 0.15}]
-        for {set c 0} {$c < $cols} {incr c} { via3 [expr {$x0 + $c * $px + $vchan - 1.4}] $sy }
+    # joins above the array, leaving down the left side
+    for {set i 0} {$i < $tracks} {incr i} {
+        set row [expr {$join + $i * 1.6}]
+        set spine [expr {$edge - 1.0 - $i * $pitch}]
+        rect m4 [expr {$spine - 0.22}] $row [expr {$reach($i) + 0.59}] [expr {$row + 1.18}]
+        rect m4 [expr {$spine - 0.22}] $y0 [expr {$spine + 0.22}] [expr {$row + 1.18}]
+        via3 $spine $y0
+        lappend upper [lindex $top_nets $i] $spine $y0
     }
-
-    # top nets: full-height tracks, the switched ones joined above the array
-    set joined [lmap net $top_nets { expr {$net in [list vss $turned] ? [continue] : $net} }]
-    for {set c 0} {$c < $cols} {incr c} {
-        set left [expr {$x0 + $c * $px + $vchan}]
-        for {set k 0} {$k <= $last} {incr k} {
-            set net [lindex $top_nets $k]
-            set tx [expr {$left - 1.4 - $k * $pitch}]
-            set j [lsearch $joined $net]
-            if {$j < 0} {
-                rect m3 [expr {$tx - 0.15}] $y0 [expr {$tx + 0.15}] $top
-                lappend upper $net $tx $y0
-                continue
-            }
-            set high [expr {$top + 0.6 + $j * $pitch}]
-            rect m3 [expr {$tx - 0.15}] $y0 [expr {$tx + 0.15}] $high
-            via2 $tx $high
-            if {$c == 0} { lappend upper $net $tx $y0 }
-        }
-    }
-    foreach net $joined {
-        set k [lsearch $top_nets $net]
-        set ty [expr {$top + 0.6 + [lsearch $joined $net] * $pitch}]
-        set first [expr {$x0 + $vchan - 1.4 - $k * $pitch}]
-        set final [expr {$x0 + ($cols - 1) * $px + $vchan - 1.4 - $k * $pitch}]
-        rect m2 [expr {$first - 0.2}] [expr {$ty - 0.2}] [expr {$final + 0.2}] [expr {$ty + 0.2}]
-    }
-    return $right
+    set last [expr {$origin + [lindex $offsets end]}]
+    set first [expr {[lindex $turns 0] ? $ux2 - $tx2 : $tx1 - $ux1}]
+    set final [expr {[lindex $turns end] ? $tx1 - $ux1 : $ux2 - $tx2}]
+    set width [expr {[lindex $offsets end] + $first + $unit_w + $final}]
+    set height [expr {($rows - 1) * $py + $uy2 - $uy1}]
+    set share [expr {$width * $height / ($rows * $cols)}]
+    puts [format "%s: %d x %d units, %.2f um2 a unit, %.2f times the unit" [dict keys $counts] \
+        $rows $cols $share [expr {$share / ($unit_w * $unit_h)}]]
+    return [expr {$last + [lindex [extent [lindex $turns end] $tracks] 1] + 1.5}]
 }
 
-set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
+# UNIT AND ARRAYS
+# The unit and every count come from the schematic. Capacitors on the first or second
+# integrator's virtual ground or switched plate form that integrator's array, with the
+# virtual ground's track first; any other capacitor is a load and goes to an array of its
+# own, so that no load plate runs beside a ratio.
+lassign [schematic_capacitors $schematic sec_hq] size capacitor_list
+lassign $size unit_w unit_l
+set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_l]
 load $name
 save $name
 load sec_hq
-set plate ""
-set metal ""
-foreach {layer x1 y1 x2 y2} [rects $name.mag] {
-    if {$layer eq "metal3"} { set plate [grow $plate $x1 $y1 $x2 $y2] }
-    if {$layer eq "mimcap"} { set metal [grow $metal $x1 $y1 $x2 $y2] }
+foreach part {plate metal contact strip} { set found($part) "" }
+set shapes [rects $name.mag]
+foreach {layer x1 y1 x2 y2} $shapes {
+    switch $layer {
+        metal3 { set found(plate) [grow $found(plate) $x1 $y1 $x2 $y2] }
+        mimcap { set found(metal) [grow $found(metal) $x1 $y1 $x2 $y2] }
+        mimcapcontact { set found(contact) [grow $found(contact) $x1 $y1 $x2 $y2] }
+    }
 }
-set unit [list $name {*}$plate {*}$metal]
+foreach {layer x1 y1 x2 y2} $shapes {
+    if {$layer eq "metal4" && $x1 >= [lindex $found(metal) 2]} {
+        set found(strip) [grow $found(strip) $x1 $y1 $x2 $y2]
+    }
+}
+foreach part {plate metal contact strip} {
+    if {$found($part) eq ""} { error "$name: no $part in the generated unit" }
+    lassign $found($part) x1 y1 x2 y2
+    if {abs($y1 + $y2) > 0.01} { error "$name: $part is not centred on the unit" }
+}
+set unit [list $name {*}$found(plate) {*}$found(metal) {*}$found(contact) {*}$found(strip)]
+lassign $unit name ux1 uy1 ux2 uy2 tx1 ty1 tx2 ty2 cx1 cy1 cx2 cy2 sx1 sy1 sx2 sy2
+set unit_w [expr {$tx2 - $tx1}]
+set unit_h [expr {$ty2 - $ty1}]
+set unit_margin [expr {$tx1 - $ux1}]
+set unit_side [expr {$ux2 - $tx2}]
+
+# Spacings: capm.11 keeps every MIM layer 1.34 from another unit's metal3, met3.3d
+# keeps plates 0.4 apart, met5.2 keeps tracks 1.6 apart.
+proc on_grid {value} { return [expr {ceil($value * 200 - 1e-6) / 200.0}] }
+set py [on_grid [expr {max($unit_h + ($ty1 - $uy1) + 1.34, 2 * $sy2 + 0.3, 2 * $cy2 + 1.53)}]]
+foreach tracks {1 2} {
+    set high [lindex [track [expr {$tracks - 1}]] 1]
+    set w $unit_w
+    set e $unit_margin
+    set s $unit_side
+    set strip [expr {$sx2 - $tx1}]
+    set unit_gap($tracks) [dict create \
+        01 [on_grid [expr {max($w + 2 * $s + 0.4, $w + $s + 1.34, 2 * $high - $w + 1.6, 2 * $strip - $w + 0.3)}]] \
+        10 [on_grid [expr {max($w + $e + 1.34, $w + 2 * $e + 0.4, $w - 0.2 + 1.6)}]] \
+        00 [on_grid [expr {max($w + $s + 1.34, $w + $e + 1.34, $w + $s + $e + 0.4, $high - 0.1 + 1.6)}]] \
+        11 [on_grid [expr {max($w + $s + 1.34, $w + $e + 1.34, $w + $s + $e + 0.4, $high - 0.1 + 1.6)}]]]
+}
+
+set stages {first {vg1 r1} second {vg2 r2}}
+set arrays {}
+foreach {capacitor top bottom count} $capacitor_list {
+    set stage load
+    foreach {candidate nets} $stages {
+        if {$top in $nets} { set stage $candidate }
+    }
+    if {![dict exists $arrays $stage]} {
+        dict set arrays $stage [dict create counts {} plates {dummy {vss vss}} tops {} bottoms {}]
+    }
+    dict with arrays $stage {
+        lappend counts $capacitor $count
+        dict set plates $capacitor [list $top $bottom]
+        if {$top ni $tops} { lappend tops $top }
+        if {$bottom ni $bottoms} { lappend bottoms $bottom }
+    }
+}
+foreach {stage nets} $stages {
+    if {![dict exists $arrays $stage]} { error "$schematic: no capacitor on the $stage integrator" }
+    dict with arrays $stage {
+        set tops [lmap net $nets { expr {$net in $tops ? $net : [continue]} }]
+    }
+}
+dict for {stage description} $arrays {
+    dict with description {
+        if {"vss" ni $bottoms} { lappend bottoms vss }
+        if {[llength $tops] > 2} { error "$stage array: more than two top nets ($tops)" }
+    }
+    dict set arrays $stage $description
+}
 
 # FLOORPLAN
 # One bus of metal2 tracks runs the width of the core: the capacitor arrays and switches
@@ -469,39 +697,48 @@ set start $x
 # SWITCHES (transmission gates beside their capacitors)
 # The left-plate switches come first, nearest the array, and the top-plate and reset
 # switches after them, each set with its own n and p rows.
-proc switches {x rail_y list} {
-    foreach set {left other} {
+proc switch_rows {list} {
+    set rows {}
+    foreach kind {left other} {
         set nfets {}
         set pfets {}
         foreach {a b on size} $list {
-            if {[regexp {^l} $a] != ($set eq "left")} { continue }
+            if {[regexp {^l} $a] != ($kind eq "left")} { continue }
             set w [expr {$size eq "signal" ? 2.5 : 0.42}]
             lappend nfets nfet_01v8_lvt $w 0.5 $a $on $b
             lappend pfets pfet_01v8 $w 0.18 $a ${on}b $b
         }
+        lappend rows $nfets $pfets
+    }
+    return $rows
+}
+
+proc switches {x rail_y list} {
+    foreach {nfets pfets} [switch_rows $list] {
         set x [group down [expr {$x + 2.0}] $rail_y vss "" $nfets]
         set x [group down [expr {$x + 4.0}] $rail_y vdd nwell $pfets]
     }
     return $x
 }
 
-# FIRST INTEGRATOR
-set array_y [expr {$bus_top + 1.5}]
-set x [capacitors $x $array_y 14 7 {ca 30 cc 64 c1 2 c3 2} \
-    {ca {vg1 v1} cc {v1 vss} c1 {r1 l1} c3 {r1 l3} dummy {vss vss}} \
-    {vss vg1 r1 v1} {v1 vss l1 l3} v1]
-set x [switches $x [expr {$bus_top + 2.0}] {
-    l1 in ph2 signal   l1 vcm ph1 min   l3 out ph2 signal   l3 vcm ph1 min
-    r1 vcm ph1e min   r1 vg1 ph2e min   vg1 v1 rst min}]
+proc switches_width {list} {
+    set width 0.0
+    foreach entries [switch_rows $list] {
+        foreach {kind w l net_a net_g net_b} $entries {
+            lassign [device $kind $w $l down] name all
+            set width [expr {$width + [lindex $all 2] - [lindex $all 0] + 0.3}]
+        }
+        set width [expr {$width + 3.0 - 0.3}]
+    }
+    return $width
+}
 
-# SECOND INTEGRATOR
-set x [capacitors [expr {$x + 3.0}] $array_y 15 15 {cb 131 cu 72 c2 9 cf 8} \
-    {cb {vg2 out} cu {vg2 in} c2 {r2 l2} cf {r2 lf} dummy {vss vss}} \
-    {vss vg2 r2 vss} {out in l2 lf vss}]
-set x [switches $x [expr {$bus_top + 2.0}] {
+set first_switches {
+    l1 in ph2 signal   l1 vcm ph1 min   l3 out ph2 signal   l3 vcm ph1 min
+    r1 vcm ph1e min   r1 vg1 ph2e min   vg1 v1 rst min}
+set second_switches {
     l2 v1 ph1 signal   l2 vcm ph2 min   lf out ph2 signal   lf vcm ph1 min
-    r2 vcm ph1e min   r2 vg2 ph2e min   vg2 out rst min}]
-set upper_end $x
+    r2 vcm ph1e min   r2 vg2 ph2e min   vg2 out rst min}
 
 # AMPLIFIERS
 # Input pair ABBAABBA between two dummies, folding sources and the mirror ABBA, cascodes
@@ -547,6 +784,42 @@ proc amplifier {x rail_y vg out suffix} {
 set x [amplifier [expr {$start + 2.0}] -1.2 vg1 v1 1]
 set x [amplifier [expr {$x + 6.0}] -1.2 vg2 out 2]
 set lower_end $x
+
+# CAPACITORS AND SWITCHES
+# The arrays take the odd row count (for a centre unit) that gives the smallest core, the
+# row of arrays and switches against the amplifiers below; loads come first, then each
+# integrator with its switches.
+set order [lmap stage {load first second} { expr {[dict exists $arrays $stage] ? $stage : [continue]} }]
+set fixed [expr {[switches_width $first_switches] + [switches_width $second_switches]}]
+select top cell
+set bottom [expr {[lindex [box values] 1] / 200.0}]
+set best ""
+for {set height 5} {$height < 41} {incr height 2} {
+    set width $fixed
+    set tracks 1
+    foreach stage $order {
+        dict with arrays $stage {}
+        set width [expr {$width + 3.0 + [array_width $height $counts [llength $tops]]}]
+        set tracks [expr {max($tracks, [llength $tops])}]
+    }
+    set top [expr {$bus_top + 3.1 + ($height + 2) * $py + 0.6 + 1.6 * $tracks}]
+    set area [expr {max($start + $width, $lower_end) * ($top - $bottom)}]
+    if {$best eq "" || $area < $best} {
+        set best $area
+        set rows $height
+    }
+}
+
+set array_y [expr {$bus_top + 1.5}]
+set x $start
+foreach stage $order {
+    dict with arrays $stage {}
+    set x [capacitors [expr {$x + 3.0}] $array_y {*}[shape $rows $counts] $counts $plates $tops $bottoms]
+    if {$stage ne "load"} {
+        set x [switches $x [expr {$bus_top + 2.0}] [set ${stage}_switches]]
+    }
+}
+set upper_end $x
 
 # BUS
 # Amplifier-internal nets share tracks: the two amplifiers lie side by side, so the
