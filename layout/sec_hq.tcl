@@ -236,7 +236,8 @@ proc group {side x rail_y bulk well entries} {
 # Units are dealt to the capacitors in mirrored pairs about the array centre, nearest
 # first, so that every capacitor's centroid is the centre. The small capacitors take the
 # pairs nearest the centre, side by side, and the large ones share the rest in
-# proportion. An odd count takes the centre unit, a second odd count a triangle of three
+# proportion. The small ones stay off the centre column of an odd array, whose strips
+# face plates. An odd count takes the centre unit, a second odd count a triangle of three
 # around it; the mirror images of that triangle and any spare pair stay dummies. A ring
 # of dummy units surrounds the array.
 
@@ -283,15 +284,17 @@ proc deal {rows cols counts} {
     }
     if {$total > [llength $pairs]} { error "array too small" }
 
-    # small capacitors first, taking turns on the nearest pairs
+    # small capacitors first, taking turns on the nearest pairs off the centre column
+    set middle [expr {$cols % 2 ? $cols / 2 : -1}]
     set small [lsort [lmap name [array names want] {
         expr {$want($name) * 8 <= $total ? $name : [continue]}
     }]]
     while {[llength $small] > 0} {
         foreach name $small {
             if {$want($name) == 0} { continue }
-            lassign [lindex $pairs 0] distance angle r c mr mc
-            set pairs [lrange $pairs 1 end]
+            set k [expr {max(0, [lsearch -not -exact -index 3 $pairs $middle])}]
+            lassign [lindex $pairs $k] distance angle r c mr mc
+            set pairs [lreplace $pairs $k $k]
             set owner([list $r $c]) $name
             set owner([list $mr $mc]) $name
             incr want($name) -1
