@@ -516,10 +516,7 @@ proc capacitors {x0 y0 rows cols counts plates top_nets bottom_nets} {
                 getcell $name child 0 0 parent ${dx}um ${dy}um
             }
 
-            # top plate, widened over its own metal3 edge to hide the bottom plate from
-            # the neighbours
-            rect m4 [along $flip $mx [expr {$ux1 - $tx1}]] [expr {$dy + $uy1 + 0.1}] \
-                [along $flip $mx [expr {$sx1 - $tx1 - 0.4}]] [expr {$dy + $uy2 - 0.1}]
+            # top plate
             if {$cap eq "dummy"} {
                 rect m4 [along $flip $mx [expr {$cx2 - $tx1 - 0.3}]] [expr {$dy - 0.3}] \
                     [along $flip $mx [expr {$sx1 - $tx1 + 0.2}]] [expr {$dy + 0.3}]
