@@ -633,11 +633,11 @@ foreach tracks {1 2} {
     set e $unit_margin
     set s $unit_side
     set strip [expr {$sx2 - $tx1}]
-    set unit_gap($tracks) [dict create \
-        01 [on_grid [expr {max($w + 2 * $s + 0.4, $w + $s + 1.34, 2 * $high - $w + 1.6, 2 * $strip - $w + 0.3)}]] \
-        10 [on_grid [expr {max($w + $e + 1.34, $w + 2 * $e + 0.4, $w - 0.2 + 1.6)}]] \
-        00 [on_grid [expr {max($w + $s + 1.34, $w + $e + 1.34, $w + $s + $e + 0.4, $high - 0.1 + 1.6)}]] \
-        11 [on_grid [expr {max($w + $s + 1.34, $w + $e + 1.34, $w + $s + $e + 0.4, $high - 0.1 + 1.6)}]]]
+    set facing [expr {max($w + 2 * $s + 0.4, $w + $s + 1.34, 2 * $high - $w + 1.6, 2 * $strip - $w + 0.3)}]
+    set backing [expr {max($w + $e + 1.34, $w + 2 * $e + 0.4, $w - 0.2 + 1.6)}]
+    set same [expr {max($w + $s + 1.34, $w + $e + 1.34, $w + $s + $e + 0.4, $high - 0.1 + 1.6)}]
+    set unit_gap($tracks) [dict create 01 [on_grid $facing] 10 [on_grid $backing] \
+        00 [on_grid $same] 11 [on_grid $same]]
 }
 
 set stages {first {vg1 r1} second {vg2 r2}}
