@@ -212,6 +212,48 @@ and an lvt mirror, with its own start-up and clamps) to copies of the reference 
   near 250 kHz lq1's second virtual ground is a resistance of about 1/(k gm), 70.3 kohm at tt,
   so the bench puts that resistance there.
 
+### Packed arrays
+
+- The script now reads the unit's W and L and every capacitor's unit count from
+  `cells/sec_hq.spice`, so a change of counts or unit redraws without edits. Each unit has
+  its own metal3 plate. Columns are paired so that bottom-plate strips face strips and MIM
+  edges face MIM edges (capm.11, 1.34 um, and met3.3d, 0.4 um), rows sit every 6.54 um, and
+  columns alternate 8.72 and 6.54 um. Top plates reach metal5 tracks over each column, one a
+  top net, which join on metal4 above the array, and bottom plates drop by via2 to metal1
+  lines under every column. The loads form an array of their own, so they can go without
+  edits. Area per unit is 1.93 to 1.99 times the unit's own (2.9 to 3.2 before).
+- The core went from 69,624 to 58,888 um2 and is now as wide as the two amplifiers side by
+  side (395.6 um), so further area must come from the amplifier row and the bus.
+  `signoff run signoff/sec_hq.toml` on the packed script (39581c7): SIGNOFF PASS, pm_core
+  70.86, 72.88 and 68.59 deg at tt, ss_cold and ff_hot (71.63, 73.52 and 69.49 before).
+  `make ratios`: worst ratio CF/CB +0.066% (C1/CA -0.171% before), 2.96 to 3.00 fF of
+  coupling a unit beyond the 53.0 fF unit.
+- Drawn from scratch copies of the netlist, the script also drew DRC- and LVS-clean cores
+  without the load array (52,497 um2) and with a 4 um unit (49,609 um2). At 4 um the fixed
+  1.66 um strip and the 1.34 um spacing put the area per unit at 2.23 to 2.27 times the
+  unit's own, so this geometry holds the factor of two only for units of about 5 um and up.
+- Magic refuses a via4 on a top plate, where it overlaps the generated unit's MIM contact
+  across the hierarchy. The via4 sits in the row gap on a metal4 strap from the plate.
+- A Tcl proc named `snap` replaced Magic's own command of that name, which the kit's
+  generator uses, and was renamed.
+- A script error left the previous GDS in place, so `make ratios` extracted a stale layout.
+  The script deletes old GDS and `.mag` files first, and the layout target checks that the
+  GDS exists.
+- Loads in the same array as CA would have run a v1 track over vg1 plates, so they form
+  their own array.
+- The first packed cut gave C1/CA -0.146% and C3/CA -0.225%: C1's two units sat in the
+  centre column, which is its own mirror image, so both had the r1 track beside their strip.
+  Turning that column below the centre row brought C1/C3 from +0.079% to +0.015%.
+- With the first array 13 units wide, CA ran 0.1 fF a unit above C1 and C3, because in the
+  centre column of an odd-width array the strips face the next column's plates at 1.34 um
+  (metal4 shields there changed nothing, widening the gap by 6 um removed 2 fF). Arrays
+  without an odd count now take an even column count, and small capacitors are dealt off
+  the centre column (worst ratio 0.100%).
+- A metal4 widening of each top plate over its own metal3 edge added 0.55 fF a unit and no
+  matching. Without it the worst ratio is 0.066%.
+- The whole-circuit rows were not run on the packed core before the clean-clone CI run that
+  the README cites.
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench at ss_cold and at three crossings:
@@ -339,6 +381,50 @@ step. The bench's window was not changed, and it was not run at tt in this chang
   in a libngspice child process of its own. Two processes gave the same node voltages to
   seven digits. Icarus prints its errors past ngspice, so the child's standard error is
   checked after every command.
+
+### CI against 200 CPU minutes
+
+- CI must land within 120 minutes on a 2-core machine, so `.ci/run` should stay under 200
+  CPU minutes. It does not (README, CI time), and we do not see a way to bring it there with
+  every locked row at its corners and draws.
+- The trim rows need nine draws, and each draw eight fresh check transients read 3.5 ms after
+  their start. The 3.5 ms is the filter's own settle from the integrator reset (its group
+  delay is 2.25 ms at DC), not a schedule choice: read 0.25 ms sooner, the readings moved by
+  0.15 to 0.22 of their margin. In the clean-clone run of d98016c a check transient cost
+  about 125 CPU s (90,020 iterations for 3.59 ms), so the 72 check transients alone take
+  about 150 CPU minutes, and the nine search transients (14.7 ms each, about 600 s) another
+  90. The rest of that CI run took about 129 CPU minutes.
+- The cost is in the transistors. A 1.2 ms run of the trim deck at tt placed 123 timepoints
+  a clock period, 106 of them within 0.5 us after the two clock edges; `rusage everything`
+  puts 73% of the analysis in device load and 12% in matrix factoring, and a `perf` profile
+  by shared object gave ngspice 82%, libm 10% and Icarus 0.1%.
+- Simulator options, side by side on one check transient (the trim deck of tt sample 1 from
+  the run of d98016c, code 16, 27 C, 1.8 V, 3.6 ms, batch ngspice with the procedure's
+  compatibility settings, up to eight runs sharing the cores). The reading is out minus
+  vcm just before the clock edge at 3.5935 ms:
+
+  | options beyond klu, trap, rshunt 1e12 | iterations | timepoints | reading, mV | against reltol 1e-4 |
+  |---|---|---|---|---|
+  | xtrtol 12, reltol 1e-4 | 283,190 | 65,876 | -2.3201 | |
+  | xtrtol 12 (as landed) | 93,067 | 20,982 | -2.3052 | +0.015 |
+  | xtrtol 7 | 114,595 | 28,832 | -2.2854 | +0.035 |
+  | xtrtol 16 | 84,529 | 18,156 | -2.4293 | -0.109 |
+  | xtrtol 24 | 75,982 | 15,719 | -2.2373 | +0.083 |
+  | reltol 1.5e-3 | 82,237 | 17,166 | -2.4073 | -0.087 |
+  | reltol 2e-3 | 73,817 | 15,719 | -2.2419 | +0.078 |
+  | reltol 2e-3, xtrtol 24 | 70,485 | 14,020 | -2.3379 | -0.018 |
+  | chgtol 1e-13 | 75,211 | 14,113 | -2.4120 | -0.092 |
+  | chgtol 1e-13, reltol 2e-3, xtrtol 24 | 55,477 | 10,062 | -2.4765 | -0.156 |
+  | bypass 1 | 94,246 | 21,054 | +2.2055 | +4.53 |
+
+  The looser settings save 9 to 40% of the iterations and move the reading by up to
+  0.16 mV, not in step with the tolerance, against a tenth of the least trimmed-offset
+  margin over temperature (0.08 mV, tt sample 2). bypass gives wrong offsets, as it did on
+  the first cut. None was kept.
+- So even a free search and free other benches would leave the check transients near
+  150 CPU minutes, and 200 in all would need about 45% off the cost of a simulated
+  millisecond, which none of the options measured gives within a tenth of a margin. The
+  item stays on the pending list with the figure of the last clean-clone run.
 
 ## Switches and clock generator
 
@@ -524,6 +610,17 @@ step. The bench's window was not changed, and it was not run at tt in this chang
   and ff_hot, three draws). On those draws, which ended near mid-scale, no trial was decided
   early, so the rule saves nothing on small offsets; the 15 mV held-input case is where it
   can.
+- On that case at tt (7eac501, `signoff sim` of trim15 and of a scratch copy of the procedure
+  without early reads, side by side), the rule decided code 8 early (7.01 mV with 3.30 mV
+  left) and let codes 4 and 2 wait. Both chose code 3 and gave the same check readings to
+  0.4 uV; the search transient took 308,338 iterations against 357,146 (11.3 ms against
+  13.1 ms simulated) and the draw 21.2 against 22.4 CPU minutes. So the rule stays: it costs
+  nothing near mid-scale and about 5% of a draw on a large offset.
+- The same case gave 0.21 mV at 27 C and 1.8 V, -0.93 and -0.98 mV at 1.62 and 1.98 V,
+  0.49 to 0.53 mV at -20 C and -2.96 to -3.02 mV at 85 C (offset_mv 3.02 against 4,
+  offset_temp_mv 2.98 against the 2 mV stretch figure). From 27 to 85 C the residual moved
+  by 3.2 mV, about 22% of the 14.6 mV correction. The step's rise with absolute temperature
+  gives about 13% of the correction (plan, Budgets); the rest was not separated.
 - The check transients are read 3.5 ms after their start instead of 4 ms. Read at every
   0.25 ms from 2 to 4 ms, the readings moved by 0.052 to 0.075 of their margin at 3.5 ms and
   0.145 to 0.219 at 3.25 ms (tt and ff_hot sample 1, ff_hot sample 2), so 3.5 ms was kept.
@@ -783,6 +880,11 @@ signoff/livbessel.toml model` before it.
 - The first unit-capacitance deck indexed a scalar in ngspice, which stops the bench with
   an error; the model fails on any ngspice error or any block figure that is missing,
   `failed`, not finite or unparsable.
+- The stopband and group-delay figures moved from 61.1 dB and 0.60% to 59.6 dB and 0.91%
+  (ff_hot) between cuts. The extracted high-Q core accounts for it: with every section a
+  schematic the model gave 61.58 dB and 0.361% at tt, against 59.94 dB and 0.776% with the
+  extracted core (scratch configurations at 7eac501 with the drawn-section list emptied).
+  Which of the extracted capacitances moves the response most was not traced further.
 
 ## Sequencer bench and flow
 
