@@ -163,7 +163,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - Drawing the core moved C1 against C3 by 0.8% (+0.07 dB), and step_gain went from 0.013 to 0.086 dB at tt.
      - serious
      - Paired capacitors wired alike in ``layout/sec_hq.tcl`` (every top net along every channel, vss next to the plates, bottom plates on metal1 under their columns, a metal4 vss shield in each row gap).
-     - ``make ratios``: every extracted ratio within 0.2% (least margin C1/CA, -0.171%); step_gain 0.0118, 0.0118 and 0.0111 dB at tt, ss_cold and ff_hot (``signoff sim`` step runs), and in CI.
+     - ``make ratios``: every extracted ratio within 0.2% (least margin C1/CA, -0.171%; with the packed arrays of 39581c7, CF/CB +0.066%); step_gain 0.0031, 0.0036 and -0.0016 dB at tt, ss_cold and ff_hot in the clean-clone CI run of 49b6995.
    * - 19
      - pm_core biased the drawn core from the bias schematic and loaded it with lq1's schematic, so the row was held to the schematic.
      - moderate
@@ -178,7 +178,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - CI took 327 CPU minutes as reported (246 of user and system time), about 125 to 165 minutes on 2 cores, over the 120-minute limit.
      - serious for landing
      - Tried: the trim checks as one transient a temperature with the supply stepped in place (moved readings by up to 0.65 mV and saved 1 to 2%, so not kept); sign-only search decisions and a shorter enable settle for the check transients; the trapezoidal rule for the trimdac bench (moved the largest step by more than a tenth of its margin, not kept). Kept: check transients read after 3.5 ms instead of 4 ms (8.6% fewer iterations a draw, figures moved by at most 0.053 of a margin), and sign-only search decisions, which saved nothing on draws that end near mid-scale.
-     - README CPU table from the clean-clone run of d98016c: 352.7 CPU minutes with the sine bench stopped early, trim 223.8 of them (23 to 26 a draw). Not met; on the pending list.
+     - README CPU table from the clean-clone run of 49b6995: 356.5 CPU minutes, trim 218.2 of them (21.4 to 26.5 a draw). Simulator options side by side on one check transient (reltol, chgtol, xtrtol, bypass) saved 9 to 40% of the iterations but moved the reading by up to 0.16 mV against a tenth of a margin of 0.08 mV, so none was kept; the 72 check transients alone take about 150 CPU minutes because each must wait for the filter to settle from its reset (design notes, CI against 200 CPU minutes). Not met; on the pending list.
    * - m10
      - The input pairs of the drawn core had no end dummies.
      - minor
@@ -197,8 +197,8 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
    * - m13
      - 232 of 1,036 units are phase-margin loads and the drawn core places a unit every 10.5 by 6.6 um; the macro estimate is about 0.23 mm2 against 0.12.
      - minor
-     - Compensation inside the OTA, a tighter array and a unit chosen from the noise and mismatch margins, before the other sections are drawn.
-     - Not yet run.
+     - Compensation inside the OTA, a tighter array and a unit chosen from the noise and mismatch margins, before the other sections are drawn. The tighter array is in: the core's arrays are packed at 1.93 to 1.99 times the unit's area and the core is 58,888 um2. The OTA and the unit are not yet in.
+     - ``signoff run signoff/sec_hq.toml`` in the clean-clone CI run of 49b6995 (SIGNOFF PASS, area 58,888 um2); ``make ratios`` (worst 0.066%). The phase-margin loads are still drawn.
    * - R3-1
      - The step follows absolute temperature (-10.1% at -20 C, +14.1% at 85 C), so a near full-scale correction made at 27 C is off at 85 C: the 15 mV held-input case at ff_hot without mismatch read 2.80 mV over temperature and supply and 2.62 mV at 1.8 V, over the 2 mV stretch row; at code 0 or 31 about 3.6 mV is estimated against 4.
      - moderate

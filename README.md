@@ -64,56 +64,57 @@ damped integrator whose OTA drives the pin, and the trim DAC moves its folding c
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit d98016c ("Trim step 1.2% lower by count
-...") on 2026-12-25: `signoff run signoff/livbessel.toml`. That run ended in SIGNOFF FAIL
-because the sine bench stopped with a timestep too small at tt (see below), so make stopped
-before `signoff/sec_hq.toml`; the pm_core figures and the transistor gain at 160 Hz come from
-`signoff sim` runs named in the table. The HQ biquad is its extracted layout in every row;
-the other blocks are schematics. The datasheet, [doc/datasheet.md](doc/datasheet.md), gives
-every row with its source; fuller figures are in `doc/design_notes.md`.
+Figures from the clean-clone `.ci/run` of commit 49b6995 ("Notes: packed high-Q arrays,
+...") on 2026-12-25, which ended in SIGNOFF PASS for both `signoff/livbessel.toml` (25 of 25
+rows, three planted faults caught) and `signoff/sec_hq.toml`. The HQ biquad is its
+extracted layout in every row; the other blocks are schematics. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives every row with its source; fuller figures are in
+`doc/design_notes.md`.
 
 | row | limit | figure | corner | run |
 |---|---|---|---|---|
-| gain_160hz | -3.6 to -2.4 dB | -2.987, -2.982, -2.995 | tt, ss_cold, ff_hot | `model` |
-| stopband_attenuation | at least 55 dB | 59.82, 60.01, 59.61 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
-| group_delay_flatness | at most 2% | 0.848, 0.795, 0.911 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
-| output_noise (stretch, estimate) | at most 400 uVrms | 83.5, 72.4, 98.8 | tt, ss_cold, ff_hot | `model` |
-| model_agreement | at most 3% | 0.229, 0.217, 0.247 | tt, ss_cold, ff_hot | `step` and the model |
+| gain_160hz | -3.6 to -2.4 dB | -2.957, -2.955, -2.960 | tt, ss_cold, ff_hot | `model` |
+| stopband_attenuation | at least 55 dB | 61.14, 61.18, 61.09 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
+| group_delay_flatness | at most 2% | 0.511, 0.501, 0.520 | tt, ss_cold, ff_hot | `model`, 1,000 mismatch draws |
+| output_noise (stretch, estimate) | at most 400 uVrms | 80.6, 70.1, 94.9 | tt, ss_cold, ff_hot | `model` |
+| model_agreement | at most 3% | 0.138, 0.131, 0.127 | tt, ss_cold, ff_hot | `step` and the model |
 | pm_lowq2_1 | at least 60 deg | 67.08, 69.67, 64.05 | tt, ss_cold, ff_hot | `pm` |
-| pm_lowq2_2 | at least 60 deg | 86.57, 90.89, 81.99 | tt, ss_cold, ff_hot | `pm` |
-| pm_highq_1 | at least 60 deg | 71.63, 73.52, 69.50 | tt, ss_cold, ff_hot | `pm`, extracted core |
-| pm_highq_2 | at least 60 deg | 86.22, 87.48, 84.65 | tt, ss_cold, ff_hot | `pm`, extracted core |
+| pm_lowq2_2 | at least 60 deg | 89.92, 95.07, 84.76 | tt, ss_cold, ff_hot | `pm` |
+| pm_highq_1 | at least 60 deg | 70.87, 72.88, 68.60 | tt, ss_cold, ff_hot | `pm`, extracted core |
+| pm_highq_2 | at least 60 deg | 86.32, 87.57, 84.79 | tt, ss_cold, ff_hot | `pm`, extracted core |
 | pm_lowq1_1 | at least 60 deg | 67.22, 69.83, 64.16 | tt, ss_cold, ff_hot | `pm` |
 | pm_lowq1_2 | at least 60 deg | 65.40, 67.35, 63.12 | tt, ss_cold, ff_hot | `pm` |
 | pm_bilinear (codes 16, 0, 31) | at least 60 deg | 65.98, 66.73, 64.83 | tt, ss_cold, ff_hot | `pm` |
 | bias_startup | at most 100 us | 42.5, 57.5, 26.5 | tt, ss_cold, ff_hot | `startup` |
 | wake_up | at most 100 us | 41.4, 57.0, 27.4 | tt, ss_cold, ff_hot | `wake` |
 | power_down_current | at most 200 nA | 4.70, 3.79, 10.31 | tt, ss_cold, ff_hot | `pdown` |
-| power_enabled | at most 45 uW | 36.02 | tt | `power` |
-| step_gain | -0.2 to 0.2 dB | 0.0117, 0.0119, 0.0111 | tt, ss_cold, ff_hot | `step`, extracted core |
-| transistor_gain_160hz | -3.6 to -2.4 dB | -2.989 | tt | `sine`, extracted core, `signoff sim` on d98016c with the sine bench's shunt options of the next commit |
+| power_enabled | at most 45 uW | 36.03 | tt | `power` |
+| step_gain | -0.2 to 0.2 dB | 0.0031, 0.0036, -0.0016 | tt, ss_cold, ff_hot | `step`, extracted core |
+| transistor_gain_160hz | -3.6 to -2.4 dB | -2.959 | tt | `sine`, extracted core |
 | trim_step | at most 1.2 mV | 1.145 to 1.190, nine draws | three corners at 27 C, three samples | `trimdac` |
 | trim_reach | at least 18 mV | 18.09 to 18.74, nine draws | three corners at 27 C, three samples | `trimdac` |
-| trimmed_offset | at most 4 mV | 0.137 to 1.197, nine draws | three corners, three samples | `trim` |
-| trimmed_offset_over_temperature (stretch) | at most 2 mV | 0.114 to 1.197, nine draws | three corners, three samples | `trim` |
+| trimmed_offset | at most 4 mV | 0.488 to 1.275, nine draws | three corners, three samples | `trim` |
+| trimmed_offset_over_temperature (stretch) | at most 2 mV | 0.345 to 1.195, nine draws | three corners, three samples | `trim` |
 | sequencer_bench | 0 failures | 0 | RTL and gate netlist | `seqbench` |
 | sequencer_reset | 0 outputs | 0 | RTL and gate netlist | `seqreset` |
 | sequencer_route | 0 violations | 0 | routed in the stock flow | `seqflow` |
 | sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.568, 0.103 (hold) | ss_100C_1v60, ff_n40C_1v95 Liberty | `seqflow` |
-| pm_core (`signoff/sec_hq.toml`) | at least 60 deg | 71.63, 73.52, 69.49 | tt, ss_cold, ff_hot | `signoff run signoff/sec_hq.toml` on d98016c outside CI (SIGNOFF PASS), extracted core alone |
+| pm_core (`signoff/sec_hq.toml`) | at least 60 deg | 70.86, 72.88, 68.59 | tt, ss_cold, ff_hot | `pm_core`, extracted core alone |
 
-The three planted faults of `signoff/livbessel.toml` were caught in that run. The trim rows
-hold on all nine draws with the step set by counts (design notes, Trim step by count), so
-the pending list now holds only the CI time. The model's stopband and group-delay figures
-moved from 61.1 dB and 0.60% to 59.6 dB and 0.91% at ff_hot with the redrawn core and the
-output OTA of this cut; the cause was not traced.
+The trim rows hold on all nine draws with the step set by counts (design notes, Trim step
+by count), so the pending list holds only the CI time. The trim codes (14, 15 and 11) differ
+from the previous run's because the packed core's extracted instances take other mismatch
+draws. The packed core also brought the model's stopband and group-delay figures back from
+59.6 dB and 0.91% to 61.1 dB and 0.52% at ff_hot, and step_gain from 0.012 to under
+0.004 dB; the earlier move was the extracted core's (design notes, Model of errors and
+noise).
 
-The drawn core is 69,624 um2 (`signoff run signoff/sec_hq.toml` on the redrawn core,
-sec_hq.area_um2), passed the kit's KLayout DRC, Magic's full DRC and LVS against
-`cells/sec_hq.spice` there, and `make ratios` puts every extracted capacitor ratio within
-0.2% of its rounded value. pm_core is judged on the extracted core alone, fed from bench
-sources. The rest of the macro is not drawn; the datasheet estimates its area at about
-0.26 mm2 before top-level routing.
+The drawn core is 58,888 um2 with its arrays packed at 1.93 to 1.99 times the unit's own
+area (69,624 before, `signoff run signoff/sec_hq.toml`, sec_hq.area_um2). It passed the
+kit's KLayout DRC, Magic's full DRC and LVS against `cells/sec_hq.spice`, and `make
+ratios` puts every extracted capacitor ratio within 0.066% of its rounded value. pm_core is
+judged on the extracted core alone, fed from bench sources. The rest of the macro is not
+drawn; the datasheet estimates its area.
 
 ## Sign-off
 
@@ -172,7 +173,7 @@ folders under `build/signoff/livbessel/spec`.
 
 ## CI time
 
-Minutes from the clean-clone `.ci/run` of commit d98016c on this 8-core machine
+Minutes from the clean-clone `.ci/run` of commit 49b6995 on this 8-core machine
 (`/usr/bin/time -v bash .ci/run`, HOME empty), with every bench sharing the cores. The
 ngspice benches report `rusage everything`, whose "Total analysis time" is the run's own
 time and equals its CPU time only while it has a core to itself; the trim procedure, the
@@ -181,19 +182,19 @@ their children (`getrusage`).
 
 | bench | runs in CI | simulated | minutes (range over the runs) |
 |---|---|---|---|
-| trim | 9 | search at 27 C, then a fresh transient for each check point, read after 3.5 ms | 223.8 in all (23.0 to 26.4 a draw) |
-| step | 3 | 11.5 ms, co-simulated, Gear | 50.1 in all (16.1 to 17.8), and 0.88 for the model |
-| trimdac | 9 | 12 ms of the bilinear section, Gear | 45.0 in all (4.4 to 5.7) |
-| wake | 3 | whole circuit, 1 ms | 16.4 in all (2.4 to 7.2) |
-| power | 1 | 2 ms | 7.1 |
-| sine | 1 | 18 ms, co-simulated | stopped at 0.1 ms in that run (1.2); see below |
-| model, pdown, seqflow, startup, pm | 3, 3, 1, 3, 3 | | under 2 each |
+| trim | 9 | search at 27 C, then a fresh transient for each check point, read after 3.5 ms | 218.2 in all (21.4 to 26.5 a draw) |
+| step | 3 | 11.5 ms, co-simulated, Gear | 46.0 in all (14.2 to 17.5), and 1.0 for the model |
+| trimdac | 9 | 12 ms of the bilinear section, Gear | 52.5 in all (5.0 to 6.9) |
+| wake | 3 | whole circuit, 1 ms | 17.6 in all (2.8 to 7.7) |
+| sine | 1 | 18 ms, co-simulated, trapezoidal | 13.9 |
+| power | 1 | 2 ms | 9.1 |
+| model, pdown, seqflow, startup, pm, pm_core | 3, 3, 1, 3, 3, 3 | | under 2 each |
 
-That run took 49.8 minutes of wall time and 352.7 CPU minutes of user and system time
-(21,162 s), with the sine bench stopped early and `signoff/sec_hq.toml` not reached (about 3
-more minutes). On a 2-core machine that is about 180 minutes, over CI's 120, so the CI time
-is on the pending list (`ci_cpu_budget`). The trim bench is 64% of it. Its cost rose from
-17.6 to 19.2 CPU minutes a draw in the run of 3c99d49 to 23 to 26 with the trim chain of this
-cut (the DAC has 53 devices more, thirteen-segment stacks among them, and the bias lost about
-45 with the Vbe cell); which part costs the time was not traced. The shorter check settle
-took back about 8.6% of the iterations (design notes, Trim procedure).
+That run took 55.1 minutes of wall time and 356.5 CPU minutes of user and system time
+(21,391 s). On a 2-core machine that is about 180 minutes, over CI's 120, so the CI time is
+on the pending list (`ci_cpu_budget`). The trim bench is 61% of it, and its 72 check
+transients alone take about 150 CPU minutes, because each is read 3.5 ms after its start,
+when the filter has settled from its reset. No simulator option measured cuts the cost of a
+simulated millisecond within a tenth of a margin (design notes, CI against 200 CPU
+minutes). The previous clean-clone run, of 7eac501 with the unpacked core, took 337.8 CPU
+minutes (63.2 minutes of wall time, with other runs sharing the machine).

@@ -51,9 +51,8 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 ## Characteristics
 
 Every figure comes from one run unless the row says otherwise: the clean-clone `.ci/run` of
-commit d98016c on 2026-12-25 (`signoff run signoff/livbessel.toml`). That run stopped on the
-sine bench (see the README), so the transistor gain at 160 Hz and pm_core name their own
-runs. The figure is the worst over the corners named, with the corner that gave it. The
+commit 49b6995 on 2026-12-25 (`signoff run signoff/livbessel.toml` and `signoff run
+signoff/sec_hq.toml`, both SIGNOFF PASS). The figure is the worst over the corners named, with the corner that gave it. The
 source is the behavioural model, the transistor circuit with the high-Q core extracted
 ("extracted core"), or the transistor circuit of schematics alone ("schematic"). Model
 figures take the extracted core's capacitances and the OTA parameters simulated at the same
@@ -62,26 +61,26 @@ block but the core is a schematic.
 
 | row | limit | figure | where | source |
 |---|---|---|---|---|
-| gain at 160 Hz (gain_160hz) | -3.6 to -2.4 dB | -2.995 dB | ff_hot (tt -2.987, ss_cold -2.982) | model |
-| least attenuation, 640 Hz to 20 kHz (stopband_attenuation) | at least 55 dB | 59.61 dB | ff_hot | model, worse of the worst of 1,000 mismatch draws and mean minus 3 sigma |
-| group-delay deviation to 160 Hz (group_delay_flatness) | at most 2% | 0.91% | ff_hot | model, as above |
-| output noise to 160 Hz (output_noise, stretch) | at most 400 uVrms | 99 uVrms | ff_hot | model, an estimate from .noise plus kT/C |
-| model against transistors, 100 mV step, 0 to 8 ms (model_agreement) | at most 3% | 0.247% | ff_hot | model and extracted core |
-| step gain (step_gain) | -0.2 to 0.2 dB | 0.012 dB | ss_cold | extracted core |
-| gain at 160 Hz, full-scale sine (transistor_gain_160hz) | -3.6 to -2.4 dB | -2.989 dB | tt only | extracted core, `signoff sim` on d98016c with the sine bench's shunt options of the next commit |
-| offset after one trim at 27 C, over supply and temperature (trimmed_offset) | at most 4 mV | 1.197 mV | tt, sample 2 | extracted core, nine draws |
-| offset after one trim, over temperature at 1.8 V (trimmed_offset_over_temperature, stretch) | at most 2 mV | 1.197 mV | tt, sample 2 | extracted core, nine draws |
+| gain at 160 Hz (gain_160hz) | -3.6 to -2.4 dB | -2.960 dB | ff_hot (tt -2.957, ss_cold -2.955) | model |
+| least attenuation, 640 Hz to 20 kHz (stopband_attenuation) | at least 55 dB | 61.09 dB | ff_hot | model, worse of the worst of 1,000 mismatch draws and mean minus 3 sigma |
+| group-delay deviation to 160 Hz (group_delay_flatness) | at most 2% | 0.52% | ff_hot | model, as above |
+| output noise to 160 Hz (output_noise, stretch) | at most 400 uVrms | 95 uVrms | ff_hot | model, an estimate from .noise plus kT/C |
+| model against transistors, 100 mV step, 0 to 8 ms (model_agreement) | at most 3% | 0.138% | tt | model and extracted core |
+| step gain (step_gain) | -0.2 to 0.2 dB | 0.0036 dB | ss_cold | extracted core |
+| gain at 160 Hz, full-scale sine (transistor_gain_160hz) | -3.6 to -2.4 dB | -2.959 dB | tt only | extracted core |
+| offset after one trim at 27 C, over supply and temperature (trimmed_offset) | at most 4 mV | 1.275 mV | ff_hot, sample 3 | extracted core, nine draws |
+| offset after one trim, over temperature at 1.8 V (trimmed_offset_over_temperature, stretch) | at most 2 mV | 1.195 mV | ff_hot, sample 3 | extracted core, nine draws |
 | trim reach (trim_reach) | at least 18 mV | 18.09 mV | ss_cold, sample 3 | schematic, nine draws |
 | largest trim step (trim_step) | at most 1.2 mV | 1.190 mV | ff_hot, sample 1 | schematic, nine draws |
-| power, enabled (power_enabled) | at most 45 uW | 36.02 uW | tt only | extracted core |
+| power, enabled (power_enabled) | at most 45 uW | 36.03 uW | tt only | extracted core |
 | power-down current (power_down_current) | at most 200 nA | 10.3 nA | ff_hot | extracted core |
 | wake-up, en to every OTA tail within 5% (wake_up) | at most 100 us | 57.0 us | ss_cold | extracted core |
 | bias start-up (bias_startup) | at most 100 us | 57.5 us | ss_cold | schematic |
 | phase margin, bilinear OTA at codes 0, 16, 31 (pm_bilinear) | at least 60 deg | 64.8 deg | ff_hot | schematic |
-| phase margin, HQ OTA 1 and 2 (pm_highq_1, pm_highq_2) | at least 60 deg | 69.5, 84.7 deg | ff_hot | extracted core |
+| phase margin, HQ OTA 1 and 2 (pm_highq_1, pm_highq_2) | at least 60 deg | 68.6, 84.8 deg | ff_hot | extracted core |
 | phase margin, LQ1 OTA 1 and 2 (pm_lowq1_1, pm_lowq1_2) | at least 60 deg | 64.2, 63.1 deg | ff_hot | schematic |
-| phase margin, LQ2 OTA 1 and 2 (pm_lowq2_1, pm_lowq2_2) | at least 60 deg | 64.1, 82.0 deg | ff_hot | schematic |
-| phase margin of the drawn core alone (pm_core) | at least 60 deg | 69.5 deg | ff_hot | extracted core fed from bench sources, `signoff run signoff/sec_hq.toml` on d98016c outside CI |
+| phase margin, LQ2 OTA 1 and 2 (pm_lowq2_1, pm_lowq2_2) | at least 60 deg | 64.1, 84.8 deg | ff_hot | schematic |
+| phase margin of the drawn core alone (pm_core) | at least 60 deg | 68.6 deg | ff_hot | extracted core fed from bench sources |
 | sequencer against its reference model (sequencer_bench) | 0 failures | 0 | RTL and gate netlist | Icarus |
 | unknown outputs after reset (sequencer_reset) | 0 | 0 | RTL and gate netlist | Icarus |
 | routed sequencer, violations (sequencer_route) | 0 | 0 | | OpenROAD flow |
@@ -90,8 +89,10 @@ block but the core is a schematic.
 The trim step is set by device counts and follows absolute temperature: about -10% at
 -20 C and +14% at 85 C. A correction made at 27 C therefore drifts with temperature in
 proportion to its size; with the input held 15 mV above vcm (a correction of 12.5 steps,
-no mismatch) the trimmed output stayed within 2.60 mV over the whole supply and temperature
-range at every corner (design notes, Trim step by count). The trim DAC's current settles
+no mismatch) the trimmed output on the landed netlist reached 3.02 mV at tt, at 85 C and
+1.98 V, against 4 (design notes, Trim procedure). That case was run on the landed netlist at
+tt alone; on an earlier netlist of this cut it gave 2.16 to 2.60 mV at the three corners
+(design notes, Trim step by count). The trim DAC's current settles
 about 290 to 350 us after en rises, after the integrators' release; the output is valid
 once the filter has settled from reset in any case.
 
@@ -111,24 +112,23 @@ noise) for the earlier cut; they were not gathered again for this run.
 
 | part | um2 | how it was found |
 |---|---|---|
-| high-Q biquad, drawn | 69,624 | `signoff run signoff/sec_hq.toml` (sec_hq.area_um2) |
-| LQ2, LQ1 and BL sections (718 units, five OTAs) | about 158,000 | estimate: the drawn core's area per unit, 318 units with two OTAs |
+| high-Q biquad, drawn | 58,888 | `signoff run signoff/sec_hq.toml` (sec_hq.area_um2) |
+| LQ2, LQ1 and BL sections (718 units, five OTAs) | about 133,000 | estimate: the drawn core's area per unit, 318 units with two OTAs |
 | trim DAC | about 17,000 | gate area of its devices alone: 47 stacks of thirteen W 1.1 L 20 segments and 84 sinks of four W 0.5 L 20 segments |
 | output OTA's tail and reference strings | about 4,400 | gate area of 50 strings of ten W 4 L 2 units and an lvt top device |
 | bias and clock generator | about 3,000 | estimate from the architecture |
 | sequencer | 2,500 | die of the stock flow, set by its power grid |
-| total before top-level routing | about 255,000 | estimate |
+| total before top-level routing | about 219,000 | estimate |
 
 The drawn core first placed a unit every 10.5 um by 6.6 um, against the 6.2 um square that
-the plan assumed; wired alike for its ratios it grew 7%, so the estimate is nearly four times
-the plan's 0.068 mm2 and about twice the 0.12 mm2 now budgeted for the macro.
+the plan assumed. Its arrays are now packed at 1.93 to 1.99 times the unit's own area, and
+the core is as wide as its two amplifiers side by side, so the estimate is still about
+three times the plan's 0.068 mm2 and nearly twice the 0.12 mm2 now budgeted for the macro.
 
 ## Plots
 
 The plots are drawn by `doc/plots.py` (`make plots LABEL="..."`) from the run folders of a
-clean-clone run, and each names its run in its footer. They were not redrawn for this cut:
-they show the run of 855e8b5, with the Vbe-referenced trim DAC and the earlier drawing of
-the core.
+clean-clone run, and each names its run in its footer. They show the run of 49b6995.
 
 | plot | contents |
 |---|---|
