@@ -6,7 +6,10 @@ Findings 1 to 13 and the minor findings m1 to m6 come from that review, R2-1 and
 R2-2 from a second reading of the plan, findings 14 to 16 with m7 to m9 from a
 review of the first transistor cut, and findings 17 to 21 with m10 to m13 from a
 review of the second and third cuts. The trim chain set by counts, which replaced
-the fix of finding 14, was reviewed again before it landed: R3-1 to R3-5. Each row gives the failing case, its
+the fix of finding 14, was reviewed again before it landed: R3-1 to R3-5. Compensation
+inside the OTA and a 3.5 um unit capacitor, proposed to remove the phase-margin loads and
+shrink the arrays, were reviewed before any section was drawn with them: findings 22 to 30.
+Neither has landed. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it now. "Not yet run" means
 exactly that: the fix is in the plan or the circuit, but no run has shown it.
 
@@ -224,3 +227,58 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - minor
      - Sixteen stacks and 21:5 mirrors by count gave 1.1563 mV (trimgain). The carry of one ff_hot draw then read 1.204 mV, so the step now sits 1.2% lower by count (34:8): 1.1434 mV at tt, under the 1.155 mV floor planned, with both rows met on all nine draws.
      - ``make trimgain-bench``.
+   * - 22
+     - The 3.5 um unit raises the trim step: at ff_hot, 27 C, sample 1 the largest step (15-16 carry) is 1.2119 mV against the 1.2 mV limit (1.1902 on the landed circuit, same draw); the mean step rises about 1.8% at ff_hot and 1.3% at ss_cold. By calculation the fixed plate parasitics weigh twice as much on the halved CF of the bilinear section (offset gain 2.024 to 2.047).
+     - serious
+     - Keep the bilinear section's unit, or re-centre the DAC mirror counts for the new gain.
+     - Reviewer's ``trimdac`` runs at ff_hot and ss_cold, two samples, side by side with the landed circuit. The unit has not landed; the fix is not yet run.
+   * - 23
+     - With the compensated OTA the 0-1 step at ss_cold, sample 1, moves from 1.1783 to 1.2079 mV and the trimdac fit residual from 0.42 to 2.75 uV, so the output no longer settles on the bilinear pole alone. Cause not traced.
+     - serious
+     - Find why code 0 to 1 settles differently with the W 4 L 16 output mirror and no output load, then re-centre.
+     - Not yet run.
+   * - 24
+     - The drawn core keeps the old amplifier, so with the compensated OTA its LVS fails (two MIM and two poly resistors missing) and every bench that reads the extracted core loses it.
+     - serious for landing
+     - Draw the amplifier from the cell's own sizes, with the 1.2 pF and 37 kohm placed, and land it with the OTA.
+     - Not yet run.
+   * - 25
+     - ``benches/wake.py`` probes four tail units (xmtail4), so with three the wake bench cannot measure wake_up.
+     - serious for landing
+     - Read the tail count from the cell; pm_core's tail count likewise.
+     - Not yet run.
+   * - 26
+     - At ff with 1.62 V and 85 C the W 32 L 0.5 cascode keeps 59 mV of drain (vdsat 58 mV) and the plain OTA's gain at vcm + 0.4 V falls to 54.2 dB against 70 (71.7 dB with the landed OTA), because the pc line was set for the W 16 L 1 cascode.
+     - moderate
+     - Re-centre pc for the new cascode, or keep W 16 L 1, so both devices keep 0.1 V beyond vdsat there.
+     - Not yet run; ``make crossings`` ota_open will show it.
+   * - 27
+     - The 3.5 um unit packs at 2.51 to 2.61 times its area with the packed script, against at most twice, and three biquads drawn with scratch counts (no loads) already take 0.130 to 0.137 mm2 against 0.12 for the macro; the two-amplifier row, 395.6 um wide, sets each biquad's width.
+     - moderate
+     - Keep a unit of about 5 um with this packing, and take the area from the amplifier row and the bus.
+     - Not yet run.
+   * - 28
+     - pm_core still types the next section's 5 um units and the old OTA's devices on the bias lines; corrected for a 3.5 um lq1, hq2 falls by about 4.9 deg (the row stays, set by hq1).
+     - minor
+     - Read the unit and device sizes from the cells and rerun the line bench.
+     - Not yet run.
+   * - 29
+     - Without the output load units the model's block simulation loads the output OTA with 0.12 to 0.25 pF, not the 2 pF pin, so its unity frequency reads 1.21 MHz against the pm bench's 549 to 607 kHz (ss_cold).
+     - minor
+     - Put the pin load on the output OTA in the block simulations.
+     - Not yet run.
+   * - 30
+     - The least OTA unity frequency under its section load falls to 177.5 kHz at ss_cold (model), against the plan's 300 kHz; the loop still crosses at 147.7 kHz with the extracted parasitics and settles to about 1e-5 within the phase. No row fails.
+     - minor
+     - State the target as a loop crossing at ss_cold (about 120 kHz at least), or meet 300 kHz.
+     - Not yet run.
+
+The review of findings 22 to 30 also worked these cases without a fault, on scratch merges
+of both changes with zero load units: every pm row at least 65.1 deg at ff_hot and 62.2 deg
+at the thinnest crossing (ss with passives low), 68.2 deg for the core's first OTA with the
+extracted node capacitances; a full-scale input step slews well under 1 us (calculation);
+step_gain 0.0115 dB and model_agreement 0.205% at ss_cold; 29.68 uW at tt; OTA offset
+0.68 to 0.71 mV (1 sigma, 140 followers, -20 and 85 C) against 0.75; gain at least 73.8 dB
+at the corners and passive crossings and supply rejection at least 103.7 dB; headroom at
+ss_cold and 1.62 V; charge injection with the 3.5 um unit at tt within 0.26 mV a section.
+It did not run fullstep, sine, the trim procedure, wake, pdown or startup with the new OTA.
