@@ -254,6 +254,43 @@ and an lvt mirror, with its own start-up and clamps) to copies of the reference 
 - The whole-circuit rows were not run on the packed core before the clean-clone CI run that
   the README cites.
 
+## Compensation inside the OTA and a smaller unit (first cuts, not landed)
+
+Two first cuts toward removing the 232 phase-margin load units and shrinking the arrays were
+made on branches and reviewed before any section is drawn with them (design review,
+findings 22 to 30). Neither is in the product yet.
+
+- An operating point at tt put the mirror node near 1 MHz (W 5 L 20 mirror, 7.6 uS across
+  1.1 pF of gate) and the folding nodes near 4 MHz (the W 28 L 14 folding source, with only
+  0.21 V across it, put 0.29 pF on the node). With an ideal 3 pF at the output the light
+  loops reached 65 deg at tt only near 600 kHz, and the loaded HQ OTA slowed to 187 kHz.
+- The cut on branch ota13 gives each OTA 1.2 pF of MIM in series with 37 kohm of poly from
+  its output to vss. The resistor's zero sits near the light loops' crossing and adds about
+  30 deg there, while the loaded loops cross far below it. The plain OTA takes a W 2.5 L 16
+  mirror, W 32 L 0.5 cascodes (the folding source's gate-drain capacitance fell from 103 to
+  16 fF), three tail units and W 24 L 16 folding sources; the output OTA keeps its input
+  pair, strings and cascodes and takes a W 4 L 16 mirror. With no load units and the core as
+  a schematic, every pm row held at least 65.8 deg at the three corners, the least crossing
+  was 141 kHz at ss_cold, and the macro drew 29.7 uW at tt against 35.8 (`pm` and `power`
+  through a scratch configuration, 82db7b0). The pooled OTA offset rose from 0.62 to
+  0.70-0.71 mV (280 followers at tt) against 0.75, and the trim step stayed at 1.1434 mV.
+- Failures met there: a narrower mirror alone (W 1.4 L 20) raised the crossings and made the
+  margin worse (10.8 deg); a W 3.5 L 14 mirror stopped lq2's opened loop at its operating
+  point at ss_cold; an lvt device used as the capacitor read 0.53 pF in `.op` but 10 fF from
+  its AC gate current, so the compensation uses MIM; cutting the folding current by width
+  (W 21 L 14) raised the offset to 0.72-0.82 mV; and `filter/sections.py` writes `m=0`
+  when a count is zero, which ngspice refuses.
+- The cut on branch unit13 takes a 3.5 um unit for LQ2, LQ1 and BL and makes the model
+  draw each unit's mismatch from its own area (the kit's 0.0047 over the square root of
+  (w + 0.15 um)(l + 0.15 um), which is where 0.091% a unit comes from). The model rows held
+  (stopband 59.6 to 60.0 dB, group delay 0.82 to 0.94%, noise 87 to 119 uVrms), but the
+  counted loads halve in farads, so four pm rows failed at ff_hot with today's OTA.
+- The review found that the 3.5 um unit lifts the largest trim step to 1.212 mV on a CI draw
+  at ff_hot (finding 22), packs at 2.5 to 2.6 times its area with the packed script against
+  twice (finding 27), and that the compensated OTA loses its cascode's headroom at ff with
+  1.62 V and 85 C (54.2 dB of gain, finding 26). The unit therefore stays at 5 um, and the
+  OTA lands only with those findings fixed and the core's amplifier drawn (finding 24).
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench at ss_cold and at three crossings:
