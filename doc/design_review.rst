@@ -236,7 +236,7 @@ exactly that: the fix is in the plan or the circuit, but no run has shown it.
      - With the compensated OTA the 0-1 step at ss_cold, sample 1, moves from 1.1783 to 1.2079 mV and the trimdac fit residual from 0.42 to 2.75 uV, so the output no longer settles on the bilinear pole alone. Cause not traced.
      - serious
      - Find why code 0 to 1 settles differently with the W 4 L 16 output mirror and no output load, then re-centre.
-     - Not yet run.
+     - Traced on a branch, no circuit change: with 5 um units and no loads the compensated OTA reads within 0.0005 mV of the landed circuit on every trimdac figure (ss_cold and ff_hot, two samples each). On the 3.5 um merge the jump is the simulator's: at reltol 1e-4 the same draw gives 1.1742 mV and 0.23 uV rms, while another draw picks up 1.30 uV of residual. So a single step read by the ``trimdac`` bench carries numerical error of the size of trim_step's margin; not yet covered.
    * - 24
      - The drawn core keeps the old amplifier, so with the compensated OTA its LVS fails (two MIM and two poly resistors missing) and every bench that reads the extracted core loses it.
      - serious for landing

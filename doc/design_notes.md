@@ -290,6 +290,21 @@ findings 22 to 30). Neither is in the product yet.
   twice (finding 27), and that the compensated OTA loses its cascode's headroom at ff with
   1.62 V and 85 C (54.2 dB of gain, finding 26). The unit therefore stays at 5 um, and the
   OTA lands only with those findings fixed and the core's amplifier drawn (finding 24).
+- Finding 23 did not reproduce with 5 um units and no loads: the compensated OTA read within
+  0.0005 mV of the landed circuit on every trimdac figure (ss_cold and ff_hot, samples 1 and
+  2, branch trim13 scratch trees). On the 3.5 um merge the 0-1 step's jump and its 2.75 uV
+  fit residual sat in codes 0 to 7 as steps of about 4 uV every three clock periods, and at
+  reltol 1e-4 that draw gave 1.1742 mV and 0.23 uV, while sample 2, clean at the default,
+  picked up 1.30 uV and moved its 0-1 step from 1.1581 to 1.1667 mV. Single levels moved by up
+  to about 130 uV between the tolerances and single steps by 1 to 3%, the mean step by 0.01%.
+  So the trimdac bench's single-step readings carry numerical error of the size of
+  trim_step's margin (0.01 to 0.05 mV), which is probably also the untraced 1.5% noted under
+  Trim step by count. reltol 1e-4 costs 2.8 times the iterations. Not yet addressed.
+- The fixes of findings 25, 26, 28 and 29, zero load units and the core's amplifier drawn
+  from `cells/ota.spice` are on branches (fix13, draw13) and have not landed. On fix13 the pc
+  line was re-centred for the W 32 L 0.5 cascodes (gain at vcm + 0.4 V 70.13 dB at ff with
+  1.62 V and 85 C), which leaves the least pm row at 64.0 deg at ff_hot and 60.1 deg at ss
+  with passives low.
 
 ## Crossings
 
