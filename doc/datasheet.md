@@ -5,7 +5,8 @@ burst-powered patch. It is a single-ended switched-capacitor low-pass filter of 
 with a Bessel denominator and three pairs of transmission zeros, 3 dB down at 160 Hz with
 a 40 kHz clock, so the group delay stays flat through the passband and the stopband is at
 least 55 dB down from 640 Hz. A 5-bit trim, set through pins, cancels the output offset.
-The macro powers down from one pin and wakes within 100 us.
+The macro powers down from one pin. Its bias wakes within 100 us of en, and the output
+settles from reset about 4.75 ms after en (design notes, Trim procedure).
 
 ```
           +--------+   +-------+   +--------+   +-------+
@@ -93,8 +94,9 @@ no mismatch) the trimmed output on the landed netlist reached 3.02 mV at tt, at 
 1.98 V, against 4 (design notes, Trim procedure). That case was run on the landed netlist at
 tt alone; on an earlier netlist of this cut it gave 2.16 to 2.60 mV at the three corners
 (design notes, Trim step by count). The trim DAC's current settles
-about 290 to 350 us after en rises, after the integrators' release; the output is valid
-once the filter has settled from reset in any case.
+about 290 to 350 us after en rises, after the integrators' release. A trim read is taken once
+the output has settled from reset and at least 0.5 ms after each code change, as the trim
+procedure does.
 
 The model draws every MIM unit with the kit's coefficient of 0.0047 per square root of
 square micrometre (0.091% a unit at tt), 1,000 draws with a fixed seed at each corner, so a
