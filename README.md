@@ -196,5 +196,5 @@ on the pending list (`ci_cpu_budget`). The trim bench is 61% of it, and its 72 c
 transients alone take about 150 CPU minutes, because each is read 3.5 ms after its start,
 before an offset held at the input has fully settled. No simulator option measured cuts
 the cost of a simulated millisecond within a tenth of a margin (design notes, CI against
-200 CPU minutes). The previous clean-clone run, of 7eac501 with the unpacked core, took 337.8 CPU
-minutes (63.2 minutes of wall time, with other runs sharing the machine).
+200 CPU minutes). The previous clean-clone run, of 7eac501 with the unpacked core, took
+337.8 CPU minutes (63.2 minutes of wall time, with other runs sharing the machine).
